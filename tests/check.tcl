@@ -1,0 +1,19 @@
+# Test helpers
+
+set passed 0
+set failed 0
+
+proc check {name condition detail} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+proc fails {script} {
+    expr {[catch {uplevel 1 $script}] == 1}
+}
