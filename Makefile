@@ -36,6 +36,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Tests of the project's own measurements
 check: all
 	@tclsh tests/run.tcl
+	@$(IVERILOG) -o $(BUILD)/tb_sequencer.vvp rtl/ttune_sequencer.sv tests/logic/tb_sequencer.sv
+	@vvp -n $(BUILD)/tb_sequencer.vvp > $(BUILD)/tb_sequencer.log; status=$$?; \
+	  grep -v 'finish called' $(BUILD)/tb_sequencer.log; exit $$status
 
 # Sign off every configuration, then list what stays open
 signoff: all

@@ -4,6 +4,9 @@ tapcoiltune power-down for 100 us and wake at 125 kHz
 .include ../spice/ttune_top.spice
 .include lib/tank.spice
 
+* XSPICE would cut trtol to 1, and most devices of the string's tap switches are idle
+.option xtrtol=7 bypass=1
+
 .model ttune_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ttune_logic_preload.vvp"]
 
 .param freq=125k
@@ -68,7 +71,7 @@ bcode code 0 v='(v(code7)*128+v(code6)*64+v(code5)*32+v(code4)*16+v(code3)*8+v(c
 * the analysis runs in the control block, so that ngspice runs it once
 .control
 set num_threads=1
-tran 5n 450u uic
+tran 100n 450u uic
 wrdata tank.txt v(dr) v(vc)
 .endc
 

@@ -4,7 +4,7 @@
 
 module ttune_logic_preload #(
   parameter int CODE0     = 128,
-  parameter int HOLD_LEFT = 3
+  parameter int HOLD_LEFT = 2
 ) (
   input  logic        CLK,
   input  logic        EN,
@@ -27,7 +27,18 @@ module ttune_logic_preload #(
   output logic [15:0] NCOL_N
 );
 
-  ttune_logic logic_core (.*);
+  // Ignore clock loss while the rails of a preloaded start come up
+  logic rails_up;
+  initial begin
+    rails_up = 1'b0;
+    #2000 rails_up = 1'b1;
+  end
+
+  ttune_logic logic_core (
+    .CLK, .EN, .RST_N, .GAIN, .LOAD, .CODE_IN, .WINN, .WINP, .SIGN,
+    .LOSS(LOSS && rails_up),
+    .CODE, .BIAS_EN, .INT_EN, .RUN, .CHG, .PROW_N, .PCOL_N, .NROW_N, .NCOL_N
+  );
 
   // Preload a woken, charged state so that a bench starts rung up without the wake sequence
   initial begin

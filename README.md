@@ -1,0 +1,90 @@
+# tapcoiltune
+
+tapcoiltune is a self-tuning 125 kHz inductive-link transmit driver for a SKY130 microcontroller,
+designed at transistor level. It drives an external series coil (in-circuit Q of 6) from a class-D
+stage and holds it on resonance by quadrature symmetric phase-switched fractional capacitance. A
+triangle in quadrature with the drive is sliced by two comparators against DAC levels. The slices
+open an NMOS and a PMOS switch on two bank capacitors, the sign of each switch voltage is sampled
+just before the switch closes, and an up/down digital integrator moves the levels until the signs
+average zero. It powers down with its code and servo state kept and wakes in two steps.
+
+The technique is that of *A Self-Tuning Resonant-Inductive-Link Transmit Driver Using Quadrature
+Symmetric Phase Switched Fractional Capacitance* (ISSCC 2018, paper 22.1) and of *Adaptive Tuning
+of Resonant Inductive Power and Communication Links* (PhD thesis, University of Southampton, 2019),
+sections 3.1.2, 3.2 and 5.3.
+
+## Block diagram
+
+```
+             CLK ──┬──────────────► lsdrv ─► classd ─► DR ──[ coil 1 mH ]── V_C
+                   │                 (matched delay)                        │
+                   ▼                                                      C_FIX
+        tri + opamp + servo ─► VTRI ─┬─► slice (N) ─► WINN ─► lsgate ─► gatedrv ─► swn ─┐ │
+         (0.2 VDDA mean)             │                                                   SWN─C_N─┐
+                                     └─► slice (P) ─► WINP ─► lsgate ─► gatedrv ─► swp ─┐        T
+            dac ─► VTUNEP, VTUNEN ─────────┘                                            SWP─C_P─┘
+                                                                                  (switches to VMID)
+     SWN, SWP ─► divider ─► strongarm ─► SIGN ─┐        sample: divider reset, strobe from a
+     WINN, WINP ─► sample ─► STROBE, reset     │        copy of the gate path
+                                               ▼
+         ttune_logic: ttune_integrator (code, gear) + ttune_sequencer (power-down, wake)
+              ─► row and column selects of the dac, bias, integrator and drive enables
+     bias: 5 uA references    clkloss: forces power-down when CLK stops    vmid: VGATE/2 and charger
+```
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| CLK | in | core | drive clock, 123 to 127 kHz |
+| EN | in | core | 1 active, 0 power-down, taken at a CLK rising edge |
+| RST_N | in | core | logic reset, clears the code and the first-wake flag |
+| GAIN[2:0] | in | core | gear ceiling, x1/8 (0) to x16 (7) |
+| LOAD, CODE_IN[7:0] | in | core | preload of the tuning code at a CLK rising edge |
+| CODE[7:0] | out | core | tuning code |
+| DR | out | drive | class-D output to the coil |
+| SWN, SWP | inout | gate | switch nodes, the bottoms of C_N and C_P |
+| VMID | inout | gate | half the gate rail, external 1 uF |
+| VDDA, VDDD | supply | | analog and digital core, 1.62 to 1.98 V |
+| VDRV | supply | | class-D rail, 1.62 to 1.98 V |
+| VGATE | supply | | gate rail, 4.5 to 5.5 V |
+| VSS | supply | | ground |
+
+The external tank is L = 1 mH with 120 ohm of loss, C_FIX = 2 nF, C_N = C_P = 6 nF, 1 uF from VMID
+to ground, and 10 Mohm from T to VMID, which holds the DC level of T. The driver and switches add
+about 11 ohm, for 131 ohm and a Q of 6 in all. CLK must keep running for two cycles after EN falls.
+
+RESULTS_GO_HERE
+
+## Requirements
+
+You need, on PATH: `ngspice` (45, with d_cosim and Icarus support), `xschem`, Icarus Verilog
+(`iverilog`, `vvp`), `tclsh`, `make`, and the sign-off command `signoff`, with the sky130A kit in
+`$PDK_ROOT` (default /opt/pdk). `signoff` is the project's sign-off: its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+`signoff/pending`.
+
+## Use
+
+Run the main job, the typical lock bench of the whole circuit:
+
+    make && signoff sim signoff/tapcoiltune.toml lock --corner tt
+
+Run the tests (measurement tests, then `signoff run` on every configuration in signoff/ and the
+pending list); `.ci/run` calls this:
+
+    make test
+
+Runs that are too long for CI are recorded with `make records` (clock stop at tt).
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells, one block a file, netlisted into build/netlist by `make` |
+| spice/ | ttune_core.spice (analog blocks) and ttune_top.spice (with the logic through d_cosim) |
+| rtl/ | ttune_integrator, ttune_sequencer and ttune_logic in SystemVerilog |
+| benches/ | ngspice decks; benches/rtl holds the preloaded logic wrapper of the long benches |
+| tools/ | tank-phase and run-time measurements (Tcl), with tests in tests/ |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | design review, design failures |
