@@ -8,7 +8,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist rtl check test signoff clean
+.PHONY: all netlist rtl check test signoff records clean
 
 RTL := rtl/ttune_integrator.sv rtl/ttune_sequencer.sv rtl/ttune_logic.sv
 IVERILOG := iverilog -g2012
@@ -50,6 +50,10 @@ signoff: all
 	@cat signoff/pending
 
 test: check signoff
+
+# Runs recorded outside CI
+records: all
+	signoff sim records/records.toml clockstop --corner tt
 
 # Netlist each leaf cell as a subcircuit
 $(BUILD)/netlist/%.spice: xschem/%.sch

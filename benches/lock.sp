@@ -41,14 +41,16 @@ bcode code 0 v='(v(code7)*128+v(code6)*64+v(code5)*32+v(code4)*16+v(code3)*8+v(c
 .ic v(xdut.xcore.vtri)={0.2*vdd} v(xdut.xcore.sum)={0.5*vdd}
 
 
-.meas tran code_final find v(code) at=400u
-.meas tran node_min_v min v(t) from=300u to=400u
+.meas tran code_final find v(code) at=300u
+.meas tran node_min_v min v(t) from=236u to=300u
 
 * the analysis runs in the control block, so that ngspice runs it once
 .control
 set num_threads=1
-tran 100n 400u uic
+tran 100n 300u uic
 wrdata tank.txt v(dr) v(vc)
+* leave before batch mode evaluates the measures a second time
+quit
 .endc
 
 .end

@@ -64,3 +64,15 @@ Each entry gives what failed, its cause and the fix.
    * - The DAC took 1.8 us to settle a full-scale step at tt, and more at ss.
      - A 1 pF capacitor on each tap drew its charge through the whole string, and VREFM dipped 24 mV.
      - The tap capacitors were removed and 3.6 pF went onto VREFM.
+   * - The whole-circuit benches printed every parameter measure twice, the second time as failed, and the node and current rows had no value.
+     - After the control block's ``tran``, batch mode evaluates the deck's ``.meas`` lines once more, and the parameter measures cannot be substituted then.
+     - The control block ends with ``quit``.
+   * - The whole circuit stopped with "could not find a valid modelname" in the PMOS switch.
+     - The kit bins pfet_g5v0d10v5 by total width, and no bin holds one device of 2000 um.
+     - The switch is 100 devices of 20 um (``mult=100``); they share one mismatch draw, which a switch does not mind.
+   * - A whole-circuit run of 400 us did not finish in 15 minutes.
+     - XSPICE cuts trtol to 1, which tripled the time points, and the idle tap switches of the string were evaluated at every iteration.
+     - ``.option xtrtol=7 bypass=1`` in the whole-circuit decks; the runs still take 15 to 24 minutes.
+   * - The loop does not lock: from the mid code the code rests at 127 with the phase at 93.5 deg, and it stays at the preloaded code after the step.
+     - The NMOS window samples down and the PMOS window up, so the counts cancel. Their centres stand about 100 ns apart against the CLK edges while the triangle mean is still settling after the preloaded start.
+     - Open. The next steps are a preloaded servo state, a check of the window symmetry against the triangle slopes, and a new run.

@@ -54,7 +54,47 @@ The external tank is L = 1 mH with 120 ohm of loss, C_FIX = 2 nF, C_N = C_P = 6 
 to ground, and 10 Mohm from T to VMID, which holds the DC level of T. The driver and switches add
 about 11 ohm, for 131 ohm and a Q of 6 in all. CLK must keep running for two cycles after EN falls.
 
-RESULTS_GO_HERE
+## Results
+
+Every figure below is from the schematic (kit devices with junction areas and estimated wire
+loads, the logic in Icarus through d_cosim), made by `signoff run signoff/tapcoiltune.toml` at tt
+(1.8 V, 25 C), ss (1.62 V, -40 C, gate 4.5 V, drive 1.98 V) and ff (1.98 V, 85 C, gate 5.5 V,
+drive 1.62 V). Nothing is extracted yet.
+
+| Row | Limit | Result | Bench, corner | Status |
+|---|---|---|---|---|
+| lock_phase_typ | 87.5 to 92.5 deg | 93.46 deg | lock, tt | missed |
+| phase | 87.5 to 92.5 deg | 102.96 to 103.44 deg | step, tt ss ff | missed |
+| relock | at most 300 us | no relock in 354 us | step, tt ss ff | missed |
+| node_low | at least -0.3 V | 0.79 V | step, worst at ss | met |
+| node_high | at most 0.3 V | -0.59 V | step, worst at ss | met |
+| core_current | at most 400 uA | 151.6 uA | step, tt | met |
+| offset_n | sigma at most 2.5 mV | 1.56 mV | offset, tt, 30 samples | met |
+| offset_p | sigma at most 2.5 mV | 1.63 mV | offset, tt, 30 samples | met |
+| pd_current | at most 2 uA | 0.61 to 0.94 uA | wake, tt ss ff | met |
+| wake | at most 250 us | 58 to 98 us | wake, tt ss ff | met |
+| opamp_phase_margin | at least 45 deg | 66.9 to 78.8 deg | opamp, tt ss ff | met |
+| servo_phase_margin | at least 45 deg | 51.1 to 51.6 deg | servo, tt ss ff | met |
+| bias_startup | at most 20 us | 0.30 to 1.01 us | bias, tt ss ff | met |
+| servo_startup | at most 500 us | 157 to 248 us | servo, tt ss ff | met |
+
+The loop does not yet lock. From the mid code at 125 kHz the code rests at 127 with the phase at
+93.5 deg, and after the 123 to 127 kHz step it stays at the preloaded code. The NMOS window samples
+"down" while the PMOS window samples "up", so the counts cancel; the window centres stand about
+100 ns apart against their CLK edges while the triangle mean still settles after the preloaded
+start. The wake bench starts from a code near lock and holds 89.3 to 89.4 deg, so its pass says
+little about the loop. These rows are on `signoff/pending` with the reason. The model, the
+logic's own benches and flow, and the drawn slice core are not built yet.
+
+Currents in the step bench at tt: gate rail 8.6 uA, drive rail 2.56 mA. The core figure holds the
+analog blocks and the standard-cell buffers of the logic; the logic itself runs in Icarus and draws
+nothing in these runs. The strobe-to-closure figures that the step bench prints pair the wrong
+edges and are not valid; a whole-circuit run at tt (lock deck, first 60 us) put the strobe 0 to
+13 ns before the gate crossed VGATE/2.
+
+Run times on one thread (signoff run): lock 874 s, step 1099 to 1448 s, wake 930 to 1082 s, so the
+whole-circuit runs miss the 10-minute budget. The whole `signoff run` took 33 minutes on 8 cores
+(`-j 7`), over the 30-minute aim.
 
 ## Requirements
 
