@@ -73,7 +73,8 @@ bcode code 0 v='(v(code7)*128+v(code6)*64+v(code5)*32+v(code4)*16+v(code3)*8+v(c
 set num_threads=1
 tran 100n 450u uic
 wrdata tank.txt v(dr) v(vc)
-* leave before batch mode evaluates the measures a second time
+* print the run time, then leave before batch mode evaluates the measures a second time
+rusage all
 quit
 .endc
 

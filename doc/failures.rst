@@ -66,7 +66,7 @@ Each entry gives what failed, its cause and the fix.
      - The tap capacitors were removed and 3.6 pF went onto VREFM.
    * - The whole-circuit benches printed every parameter measure twice, the second time as failed, and the node and current rows had no value.
      - After the control block's ``tran``, batch mode evaluates the deck's ``.meas`` lines once more, and the parameter measures cannot be substituted then.
-     - The control block ends with ``quit``.
+     - The control block ends with ``rusage all`` and ``quit``; ``rusage`` prints the analysis time that ``quit`` would otherwise skip.
    * - The whole circuit stopped with "could not find a valid modelname" in the PMOS switch.
      - The kit bins pfet_g5v0d10v5 by total width, and no bin holds one device of 2000 um.
      - The switch is 100 devices of 20 um (``mult=100``); they share one mismatch draw, which a switch does not mind.
