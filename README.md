@@ -94,7 +94,7 @@ edges and are not valid; a whole-circuit run at tt (lock deck, first 60 us) put 
 
 Run times on one thread (signoff run): lock 874 s, step 1099 to 1448 s, wake 930 to 1082 s, so the
 whole-circuit runs miss the 10-minute budget. CI (`.ci/run` in a clean clone with an empty HOME,
-8 cores) takes about 33 minutes, over the 30-minute aim.
+8 cores) took 26 minutes in its last run.
 
 ## Requirements
 
