@@ -23,8 +23,8 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 xlsn vdda vgate 0 winn en lsn_out lsn_outb lsgate
 xlsp vdda vgate 0 winp en lsp_out lsp_outb lsgate
-xgdn vgate 0 lsn_outb gate_n gatedrv
-xgdp vgate 0 lsp_out gate_p gatedrv
+xgdn vgate 0 lsn_outb gate_n stage1_n gatedrv
+xgdp vgate 0 lsp_out gate_p stage1_p gatedrv
 xswn swn vmid gate_n 0 swn
 xswp swp vmid gate_p vgate swp
 rswn swn vmid 1k
@@ -67,8 +67,8 @@ xqp vmid_sw vmid_sw qgate_p vgate_sw swp
 * power-down: every driver and shifter with RUN low
 xlsn_pd vdda_pd vgate_pd 0 0 0 pd1 pd2 lsgate
 xlsp_pd vdda_pd vgate_pd 0 0 0 pd3 pd4 lsgate
-xgdn_pd vgate_pd 0 pd2 pd_gate_n gatedrv
-xgdp_pd vgate_pd 0 pd3 pd_gate_p gatedrv
+xgdn_pd vgate_pd 0 pd2 pd_gate_n pd_stage1_n gatedrv
+xgdp_pd vgate_pd 0 pd3 pd_gate_p pd_stage1_p gatedrv
 xsam_pd vdda_pd vgate_pd 0 0 0 0 pd5 pd6 sample
 xlsd_pd vdda_pd vdrv_pd 0 0 0 pd_drive_in lsdrv
 xcd_pd vdrv_cd 0 pd_drive_in pd_dr classd
@@ -119,6 +119,14 @@ cmid mid 0 1u
 .meas tran coil_at_edge find i(lcoil) when v(dr)='vdrv/2' rise=2
 .meas tran coil_at_edge_ma param='coil_at_edge*1e3'
 
+* rail currents over one 8 us cycle: both windows, both CLK edges
+.meas tran charge_core integ i(vdda) from=1u to=9u
+.meas tran charge_gate integ i(vgate) from=1u to=9u
+.meas tran charge_drive integ i(vdrv) from=1u to=9u
+.meas tran core_active_ua param='-charge_core/8u*1e6'
+.meas tran gate_active_ua param='-charge_gate/8u*1e6'
+.meas tran drive_active_ma param='-charge_drive/8u*1e3'
+
 * resistances
 .meas tran vrn find v(ron_n) at=20u
 .meas tran vrp find v(ron_p) at=20u
@@ -157,9 +165,10 @@ cmid mid 0 1u
 .meas tran vmid_final_v find v(mid) at=70m
 .meas tran vmid_error_pct param='(vmid_final_v/(vgate/2)-1)*100'
 
-* Bound the time step while the delays are measured: under 10 ns steps an SR latch can land
-* in its other state. The pulse train ends at 40 us and the charge run goes on with long steps.
-vtick tick 0 pulse(0 1 0 0.5n 0.5n 0.5n 2n 20000)
+* Bound the time step to 5 ns while the delays are measured: after a 9 ns step the SR latch
+* of lsdrv was seen in its other state. The pulse train ends at 40 us and the charge run goes
+* on with long steps.
+vtick tick 0 pulse(0 1 0 1n 1n 3n 10n 4000)
 rtick tick 0 1k
 .option trtol=1
 .tran 1u 70m

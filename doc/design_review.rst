@@ -89,3 +89,107 @@ Every figure is from the schematic and names the run that made it: "signoff run"
      - Every whole-circuit bench has 10 Mohm from T to VMID, listed with the tank parts.
      - step bench, node_low and node_high
      - With the resistor in, the step bench keeps T, SWN and SWP between 0.79 V and VGATE - 0.59 V at every corner (signoff run).
+
+Review of the first landing
+---------------------------
+
+The first whole-circuit landing was reviewed with its internal nodes saved (R9 to R20), and the
+segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
+``signoff sim records/records.toml BENCH --corner C``, which runs outside CI; "sampler bench" is
+``benches/sampler.sp`` (10 ns maximum step, as the whole-circuit decks) and "fine sampler bench"
+``benches/sampler_fine.sp`` (10 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 25 15 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R9
+     - The StrongARM's small-input decision followed the time step (inverted at 0.5 ns and more), so near lock the closing switch's kick decided it and the loop rested 3.5 deg off.
+     - blocks lock, phase, relock
+     - A hold switch in the sample cell, driven from the gate driver's first stage (``gatedrv`` STAGE1), isolates the divided nodes before the switch conducts; the logic strobes the StrongARM after the hold through a bridge and a kit buffer, so the strobe edge is a breakpoint.
+     - sampler bench and fine sampler bench at tt, ss and ff (records); lock and step benches
+     - @R9@
+   * - R10
+     - SIGN changed between the decision and the CLK edge that counted it.
+     - blocks lock
+     - Each decision goes into its own flip-flop at DONE (``ttune_capture`` in ``rtl/ttune_logic.sv``), one capture per window; the integrator counts SIGN_N and SIGN_P.
+     - ``tests/logic/tb_logic.sv`` (case "glitches on SIGN between capture and count"); sampler bench
+     - The logic bench passes 13 of 13 cases. In the sampler bench SIGN settles 0.46 to 0.98 ns before DONE and no decision is lost (failed_events 0 at tt, ss and ff).
+   * - R11
+     - A divider reset kicked VTRI by 15 mV through VHALF, and the PMOS switch opened a second time.
+     - blocks phase
+     - The divider resets onto a reference of its own inside the ``divider`` cell (0.64 VDDA), which no other block uses.
+     - lock and step benches: windows per cycle, largest VTRI and VHALF step at a reset
+     - @R11@
+   * - R12
+     - The long benches fell through power-down at the start and began far from their settled state.
+     - costs run time, hides the loop
+     - The benches run from an operating point with the logic active from t = 0 (``benches/rtl/ttune_logic_preload.sv``, no clock-loss mask), the clock-loss ramps charged, and the triangle, op-amp and servo states of ``benches/lib/start.spice``, made by ``make start`` from 801 us runs of the triangle block (``benches/settle.sp``) at each corner; the step and wake benches preload the codes locked at their corner.
+     - lock, step and wake benches: triangle mean error over the last 8 cycles
+     - @R12@
+   * - R13
+     - A 100 ns maximum step put edges on its grid (up to 38 ns) and made the latch nodes ring.
+     - blocks every phase row
+     - Every whole-circuit deck runs at a 10 ns maximum step.
+     - ``make halfstep`` (40 us of the lock deck at tt at 10 and 5 ns, ``tools/edges.tcl``); ``lockfine`` (records: 5 ns, reltol 1e-4)
+     - @R13@
+   * - R14
+     - DR came about 22 ns after the switch-window centres at tt, 1 deg.
+     - costs margin
+     - The drive's matched delay in ``lsdrv`` is trimmed to the window centres at the operating codes: 65 kohm (L = 101 um) for the rise, 57 kohm (L = 89 um) for the fall.
+     - lock, step and wake benches: DR against the window centres at the switch gates
+     - @R14@
+   * - R15
+     - The StrongARM's offset reaches the switch node multiplied by 1/k; the whole-circuit benches carry no mismatch.
+     - costs margin
+     - Divider at k = 2/7 as before; StrongARM input pair and latch sized for 0.6 mV input sigma.
+     - ``benches/sampler_mismatch.sp``, 30 fixed-seed samples at tt (``make mismatch``, records)
+     - @R15@
+   * - R16
+     - Whole-circuit runs took 874 to 1448 s on one thread against a 600 s budget.
+     - costs the CI aim
+     - Segmented string DAC (3980 equations to 480), drain and source resistance dropped on every device but the bank switches and the class-D output, select buffers as kit inv_1, a settled start.
+     - run time printed by every bench; CI time in the README
+     - @R16@
+   * - R17
+     - Estimated wire loads were on the digital paths only.
+     - costs fidelity
+     - Estimated wire capacitance on every analog net of every schematic (the slice's and the DAC's through their generators).
+     - every bench
+     - Done in bias, opamp, tri, servo, clkloss, dac, slice, lsgate, lsdrv, gatedrv, classd, swn, swp, vmid, divider, strongarm and sample; every bench of ``signoff run`` uses them.
+   * - R18
+     - The servo and triangle state survive power-down only as capacitor charge, which leaks at ff, 85 C.
+     - can block wake after a long power-down
+     - Kept for the corners work; listed as ``case_leaked_wake`` on ``signoff/pending``.
+     - none yet
+     - Still open.
+   * - R19
+     - A window shorter than the gate path was strobed and counted as seen although its switch never opened.
+     - can block wake
+     - A level-shifted copy of each real gate (OPENN, OPENP from the sample cell) marks the window as seen, and only a seen window is strobed and counted.
+     - sampler bench (4 ns windows); ``tests/logic/tb_logic.sv`` (cases "short window without OPEN" and "short window then a full one")
+     - In the sampler bench a 4 ns window leaves OPEN below 1 uV and makes no strobe (below 5 uV) at tt, ss and ff; both logic cases pass.
+   * - R20
+     - A second closure overwrote the decision, and two WINP falls in one half-cycle read as no window.
+     - blocks lock while any re-crossing remains
+     - One capture is armed at each WIN rise and disarmed at the first capture; the seen flag is set by OPEN and cleared at the count.
+     - ``tests/logic/tb_logic.sv`` (case "double window, only the first decision counts"); windows per cycle in the step bench
+     - The logic case passes; the step bench opens one window per switch per cycle at tt, ss and ff.
+   * - S1
+     - The slices' delay changes with the DAC code by up to 4.5 to 6 ns across the range (tap source resistance against the slice input), which moves the windows against DR.
+     - costs margin
+     - DR's matched delay is trimmed at the operating codes, and DR against the window centres is printed by every whole-circuit bench.
+     - lock, step and wake benches
+     - See R14.
+   * - S2
+     - The DAC had no mismatch run.
+     - minor
+     - None needed: in a 10-seed mismatch run of ``benches/dac.sp`` at tt made during the review (not recorded), the two taps stayed monotonic and differed from their mirror by at most 0.78 LSB.
+     - none recorded
+     - Open as a record; the corners work adds the recorded run.

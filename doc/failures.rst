@@ -73,6 +73,39 @@ Each entry gives what failed, its cause and the fix.
    * - A whole-circuit run of 400 us did not finish in 15 minutes.
      - XSPICE cuts trtol to 1, which tripled the time points, and the idle tap switches of the string were evaluated at every iteration.
      - ``.option xtrtol=7 bypass=1`` in the whole-circuit decks; the runs still take 15 to 24 minutes.
-   * - The loop does not lock: from the mid code the code rests at 127 with the phase at 93.5 deg, and it stays at the preloaded code after the step.
-     - The NMOS window samples down and the PMOS window up, so the counts cancel. Their centres stand about 100 ns apart against the CLK edges while the triangle mean is still settling after the preloaded start.
-     - Open. The next steps are a preloaded servo state, a check of the window symmetry against the triangle slopes, and a new run.
+   * - The loop did not lock: from the mid code the code rested at 127 to 129 with the phase at 93.5 deg, and it stayed at the preloaded code after the step.
+     - In the whole-circuit decks the StrongARM's small-input decision followed the time step: at steps of 0.5 ns and more it sat balanced through the strobe and the closing switch's kick decided it. SIGN also changed between the decision and the CLK edge that counted it.
+     - A hold switch driven from the gate driver's first stage isolates the divided nodes before the switch conducts, the logic strobes the StrongARM through a bridge and a kit buffer (a breakpoint), and each decision goes into its own flip-flop at DONE. The loop now locks at tt (lock bench, 90.8 deg).
+   * - A whole-circuit run of 20 us at a 10 ns step took 166 s, and the 300 us lock 1818 s.
+     - The string DAC's two 16 x 16 tap selectors (544 switches with drain and source resistance, 607 resistors) made 3980 of the circuit's 7059 equations.
+     - A segmented string: 16 coarse segments and a 16-unit fine string switched across the selected one, 48 switches a side, 480 equations.
+   * - The DAC's code sweep showed -0.12 LSB of DNL after the first code of every segment at ss.
+     - At the default reltol of 1e-3 a column switch that carries no current left its tap 0.35 mV off.
+     - The DC sweep of ``benches/dac.sp`` runs at reltol 1e-6.
+   * - The first DAC sweep read half the LSB.
+     - The select sources had no DC value, so their level at time zero turned two rows on during the sweep.
+     - Every select source has ``dc 0``.
+   * - In d_cosim the logic's state stayed unknown (code and releases read X).
+     - ngspice's Icarus interface sets every input to 0 at start-up and passes the pin values only at the first time step, so RST_N has no falling edge and no flip-flop is reset.
+     - The preload wrapper of the benches sets every state flip-flop, and takes CODE_IN once RST_N reads 1.
+   * - The whole-circuit operating point found every analog block powered down and both DAC taps at 0 V.
+     - d_cosim holds its outputs at 0 until its first time step and then delays them by 1 ns, and the enables were active high.
+     - The logic's outputs toward the analog blocks rest at 0 with the blocks running and no tap selected (active-low enables, selects inverted at the bridge), and the benches give the taps of the preloaded code as initial conditions.
+   * - A settle run of the triangle block did not finish in 30 minutes.
+     - Its two copies of the old DAC made it as costly as the whole circuit.
+     - With the segmented DAC the same run takes 21 minutes.
+   * - The 64 select buffers cost more than half of a whole-circuit run (40 us took 129 s with them and 54 s with them replaced by resistors in a copy).
+     - Every kit standard-cell transistor brings about five equations (drain, source and body nodes), and buf_1 has four.
+     - The selects go through kit inv_1 cells, which halves their transistors.
+   * - The step and wake runs at tt ended with "Error: time reversal" from the Icarus interface, which voids a run.
+     - Once in a few hundred microseconds ngspice shortened a step to 8 ps before a time that Icarus had already reached, and the interface checks the two clocks to one precision step of 1 ps.
+     - The logic's timescale precision is 1 ns, so rounding below that is not reported.
+   * - In the half-step run (``make halfstep``: 40 us of the lock deck at tt, 10 ns against 5 ns maximum step) window, strobe and DR edges moved by up to 7.5 ns, where 2 ns was the aim.
+     - The slices cross a triangle of 0.1 mV/ns, and at the default reltol of 1e-3 VTRI is solved to about 0.36 mV, 3.6 ns of edge; with reltol 1e-4 the window edges agreed within 0.8 ns at 10, 5 and 2 ns steps. DR's edges come from the drive delay's RC ramp into a latch and still moved 7 to 9 ns at 10 ns with reltol 1e-4; they settle only at 5 ns and below.
+     - None within the run-time budget: reltol 1e-4 costs 1.9 times and a 5 ns step about twice again. The lock phase is checked at 5 ns and reltol 1e-4 by the ``lockfine`` record instead, and the edge figure stays on ``signoff/pending`` (``halfstep_edges``).
+   * - From the mid code the 250 us lock bench still swung near its end (code 71 to 143 over the last 8 cycles, a limit cycle of 36 LSB), although its mean phase was 90.9 deg.
+     - The gear climbs to x16 over 38 codes before the tank, which answers about two cycles late, reports the crossing: the code overshot to 47, and each reversal lowers the gear one step only.
+     - The lock bench runs 360 us, so that its last 8 cycles come after the code settles; the gear parameters are left for the corners work, which retunes them from the step bench's code trace.
+   * - The whole-circuit benches print a hold-to-closure lead of 1.2 to 9.9 ns, against 3.4 to 4.6 ns in the sampler bench.
+     - The whole-circuit figure times the gate crossing VMID +/- 1 V on a 10 ns grid, not the switch's conduction, and the edges there are resolved only to the half-step figure above.
+     - The lead is taken from the sampler bench, which probes each switch's conduction and agrees at a 10 ps step; the whole-circuit figure is printed for reference.

@@ -1,5 +1,7 @@
 // Tuning integrator
 
+`timescale 1ns/1ns
+
 module ttune_integrator #(
   parameter int RUN_RISE   = 12,  // same-direction counts before the first gear rise
   parameter int RISE_EVERY = 4,   // counts between further rises while the run lasts

@@ -1,5 +1,7 @@
 // Power-down and wake sequencer
 
+`timescale 1ns/1ns
+
 module ttune_sequencer #(
   parameter int START_CYCLES  = 3,
   parameter int CHARGE_CYCLES = 8192,

@@ -6,6 +6,7 @@
 + NROW15 NROW14 NROW13 NROW12 NROW11 NROW10 NROW9 NROW8 NROW7 NROW6 NROW5 NROW4 NROW3 NROW2 NROW1 NROW0
 + NCOL15 NCOL14 NCOL13 NCOL12 NCOL11 NCOL10 NCOL9 NCOL8 NCOL7 NCOL6 NCOL5 NCOL4 NCOL3 NCOL2 NCOL1 NCOL0
 + WINN WINP SIGN LOSS DR SWN SWP VMID
++ RELN RELP STROBE OPENN OPENP HELDN HELDP DONE
 
 * bias
 xbias VDDA VSS BIAS_EN isnk1 isnk2 isrc1 isrc2 isrc3 bias
@@ -30,16 +31,16 @@ xslicep VDDA VSS vtunen vtri WINP isnk2 BIAS_EN slice
 
 * switch gate paths
 xlsgaten VDDA VGATE VSS WINN RUN gaten_open gaten_shut lsgate
-xgatedrvn VGATE VSS gaten_shut gaten gatedrv
+xgatedrvn VGATE VSS gaten_shut gaten stage1n gatedrv
 xswn SWN VMID gaten VSS swn
 xlsgatep VDDA VGATE VSS WINP RUN gatep_open gatep_shut lsgate
-xgatedrvp VGATE VSS gatep_open gatep gatedrv
+xgatedrvp VGATE VSS gatep_open gatep stage1p gatedrv
 xswp SWP VMID gatep VGATE swp
 
 * sign sampler
-xdivider VDDA VSS SWN SWP divn divp vhalf reset divider
-xstrongarm VDDA VSS divp divn strobe SIGN strongarm
-xsample VDDA VGATE VSS WINN WINP RUN strobe reset sample
+xsample VDDA VGATE VSS RUN RELN RELP stage1n stage1p gaten gatep reset track OPENN OPENP HELDN HELDP sample
+xdivider VDDA VSS RUN SWN SWP reset track heldsn heldsp divider
+xstrongarm VDDA VSS heldsp heldsn STROBE RUN SIGN DONE strongarm
 
 * drive
 xlsdrv VDDA VDRV VSS CLKC RUN drive lsdrv

@@ -11,7 +11,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=SWN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VMID}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {W/L 420/0.5: 7.5 ohm at ss with Vgs 2.25 V, 15 um fingers} 60 -40 0 0 0.2 0.2 {}
+T {W/L 420/0.5: 8.3 ohm at ss with Vgs 2.25 V, 15 um fingers} 60 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -460 0 0 {name=p1 lab=SWN}
 C {iopin.sym} -400 -440 0 0 {name=p2 lab=VMID}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=G}

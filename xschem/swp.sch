@@ -11,7 +11,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VMID}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SWP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VGATE}
-T {100 x W/L 20/0.5: 7.5 ohm at ss with Vsg 2.25 V; no single kit bin is 2000 um wide} 60 -40 0 0 0.2 0.2 {}
+T {100 x W/L 20/0.5: 8.3 ohm at ss with Vsg 2.25 V; no single kit bin is 2000 um wide} 60 -40 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -460 0 0 {name=p1 lab=SWP}
 C {iopin.sym} -400 -440 0 0 {name=p2 lab=VMID}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=G}

@@ -6,28 +6,28 @@ S {}
 E {}
 T {Integrator passives} -600 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=INT_EN_N}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=INT_EN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
 T {W/L 1/0.35: gate drive only} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=INT_EN_N}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=INT_EN}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {W/L 0.5/0.15: gate drive only} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=CLK_SWITCHED}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=CLK}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=INT_EN}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
 T {W/L 2/0.15: 0.3 kohm, 0.03% of R} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 30 0 0 {name=l13 lab=CLK_SWITCHED}
 C {lab_pin.sym} 920 -30 0 0 {name=l14 lab=CLK}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=INT_EN_N}
@@ -73,3 +73,13 @@ C {ipin.sym} -400 -160 0 0 {name=p3 lab=CLK}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=SUM}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=INT_EN}
+T {wire loads, estimated} -200 610 0 0 0.2 0.2 {}
+C {capa.sym} 0 690 0 0 {name=CW1 value=2f}
+C {lab_pin.sym} 0 660 0 0 {name=l37 lab=INT_EN_N}
+C {lab_pin.sym} 0 720 0 0 {name=l38 lab=VSS}
+C {capa.sym} 150 690 0 0 {name=CW2 value=5f}
+C {lab_pin.sym} 150 660 0 0 {name=l39 lab=CLK_SWITCHED}
+C {lab_pin.sym} 150 720 0 0 {name=l40 lab=VSS}
+C {capa.sym} 300 690 0 0 {name=CW3 value=10f}
+C {lab_pin.sym} 300 660 0 0 {name=l41 lab=SUM}
+C {lab_pin.sym} 300 720 0 0 {name=l42 lab=VSS}

@@ -76,49 +76,49 @@ C {lab_pin.sym} 300 430 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=VSS}
 T {as R8} 360 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -330 0 0 {name=l43 lab=VDDA}
 C {lab_pin.sym} 580 -300 0 0 {name=l44 lab=CHG}
 C {lab_pin.sym} 620 -270 0 0 {name=l45 lab=CHG_B}
 C {lab_pin.sym} 620 -300 0 0 {name=l46 lab=VDDA}
 T {W/L 2/0.35: L 0.35 keeps ff leakage at pA} 660 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -190 0 0 {name=l47 lab=CHG_B}
 C {lab_pin.sym} 580 -160 0 0 {name=l48 lab=CHG}
 C {lab_pin.sym} 620 -130 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 620 -160 0 0 {name=l50 lab=VSS}
 T {W/L 1/0.15: complement} 660 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -20 0 0 {name=MN2 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -50 0 0 {name=l51 lab=NODE_A}
 C {lab_pin.sym} 580 -20 0 0 {name=l52 lab=CHG}
 C {lab_pin.sym} 620 10 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 620 -20 0 0 {name=l54 lab=VSS}
 T {W/L 4/0.5: wins over MP2 at 1.62 V} 660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 120 0 0 {name=MN3 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 90 0 0 {name=l55 lab=NODE_B}
 C {lab_pin.sym} 580 120 0 0 {name=l56 lab=CHG_B}
 C {lab_pin.sym} 620 150 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 620 120 0 0 {name=l58 lab=VSS}
 T {W/L 4/0.5: as MN2} 660 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 260 0 0 {name=MP2 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 230 0 0 {name=l59 lab=VGATE}
 C {lab_pin.sym} 580 260 0 0 {name=l60 lab=NODE_B}
 C {lab_pin.sym} 620 290 0 0 {name=l61 lab=NODE_A}
 C {lab_pin.sym} 620 260 0 0 {name=l62 lab=VGATE}
 T {W/L 1/1: weak latch load} 660 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 400 0 0 {name=MP3 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 370 0 0 {name=l63 lab=VGATE}
 C {lab_pin.sym} 580 400 0 0 {name=l64 lab=NODE_A}
 C {lab_pin.sym} 620 430 0 0 {name=l65 lab=NODE_B}
 C {lab_pin.sym} 620 400 0 0 {name=l66 lab=VGATE}
 T {W/L 1/1: as MP2} 660 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -300 0 0 {name=MP4 W=40 L=0.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -330 0 0 {name=l67 lab=VGATE}
 C {lab_pin.sym} 880 -300 0 0 {name=l68 lab=NODE_A}
 C {lab_pin.sym} 920 -270 0 0 {name=l69 lab=CHARGE_TOP}
@@ -128,14 +128,14 @@ C {sky130_fd_pr/res_high_po.sym} 900 -160 0 0 {name=R15 W=1.41 L=70 model=res_hi
 C {lab_pin.sym} 900 -190 0 0 {name=l71 lab=CHARGE_TOP}
 C {lab_pin.sym} 900 -130 0 0 {name=l72 lab=VMID}
 C {lab_pin.sym} 880 -160 0 0 {name=l73 lab=VSS}
-T {W/L 1.41/70: charger upper, 40 ms to 2% into 1 uF} 960 -170 0 0 0.2 0.2 {}
+T {W/L 1.41/70: charger upper, 36 ms to 2% into 1 uF at ss} 960 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -20 0 0 {name=R16 W=1.41 L=70 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -50 0 0 {name=l74 lab=VMID}
 C {lab_pin.sym} 900 10 0 0 {name=l75 lab=CHARGE_BOTTOM}
 C {lab_pin.sym} 880 -20 0 0 {name=l76 lab=VSS}
 T {W/L 1.41/70: charger lower, matched} 960 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 120 0 0 {name=MN4 W=20 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 90 0 0 {name=l77 lab=CHARGE_BOTTOM}
 C {lab_pin.sym} 880 120 0 0 {name=l78 lab=NODE_B}
 C {lab_pin.sym} 920 150 0 0 {name=l79 lab=VSS}
@@ -146,3 +146,19 @@ C {iopin.sym} -400 -440 0 0 {name=p2 lab=VGATE}
 C {iopin.sym} -400 -420 0 0 {name=p3 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p4 lab=VMID}
 C {ipin.sym} -400 -380 0 0 {name=p5 lab=CHG}
+T {wire loads, estimated} -200 1030 0 0 0.2 0.2 {}
+C {capa.sym} 0 1110 0 0 {name=CW1 value=2f}
+C {lab_pin.sym} 0 1080 0 0 {name=l81 lab=CHG_B}
+C {lab_pin.sym} 0 1140 0 0 {name=l82 lab=VSS}
+C {capa.sym} 150 1110 0 0 {name=CW2 value=2f}
+C {lab_pin.sym} 150 1080 0 0 {name=l83 lab=NODE_A}
+C {lab_pin.sym} 150 1140 0 0 {name=l84 lab=VSS}
+C {capa.sym} 300 1110 0 0 {name=CW3 value=2f}
+C {lab_pin.sym} 300 1080 0 0 {name=l85 lab=NODE_B}
+C {lab_pin.sym} 300 1140 0 0 {name=l86 lab=VSS}
+C {capa.sym} 450 1110 0 0 {name=CW4 value=5f}
+C {lab_pin.sym} 450 1080 0 0 {name=l87 lab=CHARGE_TOP}
+C {lab_pin.sym} 450 1140 0 0 {name=l88 lab=VSS}
+C {capa.sym} 600 1110 0 0 {name=CW5 value=5f}
+C {lab_pin.sym} 600 1080 0 0 {name=l89 lab=CHARGE_BOTTOM}
+C {lab_pin.sym} 600 1140 0 0 {name=l90 lab=VSS}

@@ -17,20 +17,27 @@ sections 3.1.2, 3.2 and 5.3.
 
 ```
              CLK ──┬──────────────► lsdrv ─► classd ─► DR ──[ coil 1 mH ]── V_C
-                   │                 (matched delay)                        │
+                   │            (matched delay)                             │
                    ▼                                                      C_FIX
         tri + opamp + servo ─► VTRI ─┬─► slice (N) ─► WINN ─► lsgate ─► gatedrv ─► swn ─┐ │
-         (0.2 VDDA mean)             │                                                   SWN─C_N─┐
+         (0.2 VDDA mean)             │                                       │          SWN─C_N─┐
                                      └─► slice (P) ─► WINP ─► lsgate ─► gatedrv ─► swp ─┐        T
-            dac ─► VTUNEP, VTUNEN ─────────┘                                            SWP─C_P─┘
-                                                                                  (switches to VMID)
-     SWN, SWP ─► divider ─► strongarm ─► SIGN ─┐        sample: divider reset, strobe from a
-     WINN, WINP ─► sample ─► STROBE, reset     │        copy of the gate path
-                                               ▼
-         ttune_logic: ttune_integrator (code, gear) + ttune_sequencer (power-down, wake)
+            dac ─► VTUNEP, VTUNEN ─────────┘                                 │          SWP─C_P─┘
+                                                                             │   (switches to VMID)
+          first stage and gate of each driver ─► sample ─► hold, reset ──────┘
+                                                   │  OPENN/P, HELDN/P
+     SWN, SWP ─► divider (k = 2/7, own reset       ▼
+                 reference) ─► strongarm ─► SIGN, DONE ─► ttune_logic ─► RELN/P, STROBE
+                                                          (capture, integrator, sequencer)
               ─► row and column selects of the dac, bias, integrator and drive enables
      bias: 5 uA references    clkloss: forces power-down when CLK stops    vmid: VGATE/2 and charger
 ```
+
+Each switch's sign is sampled as follows. The logic releases the divider's reset at the window's
+start (RELN, RELP). The sample cell holds the divided switch nodes from the gate driver's first
+stage, 3.4 to 4.6 ns before the switch conducts again, and raises HELD. The logic then strobes
+the StrongARM through a kit buffer and captures SIGN at DONE into that window's own flip-flop. A
+window counts only if its real gate opened (OPENN, OPENP).
 
 ## Ports
 
