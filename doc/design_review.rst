@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it (R1 
 reading of the plan found four more cases (C1 to C4). Each finding is listed with its failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and its result now.
 Every figure is from the schematic and names the run that made it: "signoff run" is
-``signoff run signoff/tapcoiltune.toml`` at tt, ss and ff.
+``signoff run signoff/tapcoiltune.toml`` at tt, ss and ff, and "CI run" is that run in the last
+clean-clone CI.
 
 .. list-table::
    :header-rows: 1
@@ -22,25 +23,25 @@ Every figure is from the schematic and names the run that made it: "signoff run"
      - blocks phase, relock and wake
      - The gear starts at x1/8 after wake and LOAD, rises only after 12 same-direction counts and then every 4, falls one step at a reversal and steps back 3 steps of the old gear (``ttune_integrator`` parameters).
      - step bench (phase, relock, limit cycle), wake bench
-     - Not shown: the loop does not lock yet (lock 93.46 deg at tt; no relock after the step). The limit cycle at tt is 0.5 LSB while the code rests.
+     - The step bench relocks in 220.5 (tt), 267.8 (ss) and 196.9 us (ff), with the phase at 89.49, 88.83 and 89.00 deg and a limit cycle of 6, 8 and 1 LSB over the last 8 cycles (CI run). From the mid code the lock bench overshoots to code 47 and settles within 4 LSB of 88 after about 37 cycles, so the gear still rises too fast for the tank's lag; the retune is left to the corners work.
    * - R2
      - pfet_01v8 input pairs have no headroom at ss, 1.62 V, -40 C, below every slice level.
      - blocks at ss
      - pfet_01v8_lvt slice pairs, triangle mean at 0.2 VDDA, op-amp with an nfet_01v8_lvt pair at VHALF.
-     - ``benches/slice_trip.sp`` at ss, one run
-     - Trip errors -0.035 to +0.085 mV across 0.1 to 0.7 V at ss, tt and ff; the tail node keeps 0.14 V above its 0.3 V floor at ss, 0.7 V.
+     - ``benches/slice_trip.sp`` at ss, one run (records, slice_trip)
+     - At ss every level from 0.1 to 0.7 V trips within 0.034 to 0.049 mV, with delays of 17.7 to 18.8 ns.
    * - R3
      - The sampler's reference holds the switch and VMID IR drops, about 75 mV at ss, which locks 1.1 deg late.
      - blocks at ss
-     - Divided SWN is compared with divided SWP, both reset to VHALF together.
-     - ``benches/sampler.sp`` with the switches carrying tank current
-     - The sampler bench flips the sign within 0.17 to 0.22 deg of the centred window at tt (helper run of ``benches/sampler.sp``, before the last switch resize); not part of ``signoff run``.
+     - Divided SWN is compared with divided SWP, both reset together to the divider's own reference (R11).
+     - sampler bench with the real switches and their kick (records)
+     - The decision flips at a reading of -0.62 to -0.80 mV at the switch nodes at tt, ss and ff, about 0.02 deg (a degree is 35.6 mV there); the fine sampler bench agrees within 0.05 mV.
    * - R4
      - A strobe at the window's fall lands before the gate path, so the lock centres the current zero d_g/2 late.
      - costs margin
-     - The strobe comes through a scaled copy of the gate path, a little faster than it.
-     - strobe-to-closure interval in the step bench and the sampler bench
-     - In a whole-circuit run at tt the strobe led the gate crossing by 0 to 13 ns; the step bench's own figure pairs the wrong edges and is not valid yet.
+     - Replaced by R9: the hold is driven from the gate driver's own first stage, and the strobe follows the hold.
+     - hold-to-conduction lead in the sampler bench (records); hold-to-closure interval printed by the whole-circuit benches
+     - The hold leads conduction by 3.4 to 4.6 ns at tt, ss and ff, at 10 ns and at 10 ps. The whole-circuit benches print 1.2 to 9.9 ns, a figure their 10 ns step does not resolve: the lockfine record at 5 ns and reltol 1e-4 prints 4.4 ns.
    * - R5
      - VMID needs seconds through its divider at first power-up, and the PMOS switch cannot close with VMID near 0 V.
      - blocks first power-up
@@ -52,19 +53,19 @@ Every figure is from the schematic and names the run that made it: "signoff run"
      - costs margin, can fail wake
      - Two-step wake: bias, string, op-amp and servo start with inputs open, the inputs reconnect three cycles later, and the count is held for 8 cycles.
      - wake bench, triangle mean error after wake
-     - Wake 58 to 98 us at tt, ss and ff (signoff run). The triangle mean one cycle after the hold is -33 mV (tt), -23 mV (ss) and -26 mV (ff) from VREFM, so the mean has not settled when counting resumes.
+     - Wake 50.04 to 50.07 us at tt, ss and ff (CI run). With the settled start the triangle mean one cycle after the hold is 0.34 (tt), 0.21 (ss) and 0.26 mV (ff) from VREFM.
    * - R7
      - If CLK stops before EN falls, power-down never happens and the integrator winds to a rail.
      - minor
      - A clock-loss one-shot of about three periods forces power-down asynchronously.
      - ``make records`` (clock stop), sequencer test in ``make check``
-     - The sequencer test passes the clock-loss cases; the whole-circuit clock-stop run (``make records``) has not been run.
+     - The sequencer test passes the clock-loss cases. In the clock-stop run at tt (``make records``) the clock stops for 60 us while enabled: the one-shot forces power-down 24.4 us after the last edge with the code kept (90 before and after); after EN returns the phase stands at 64 to 81 deg for about 100 us and is back within 2.5 deg 136 us after EN, inside the wake row's 250 us.
    * - R8
      - Whole-circuit runs of 12 to 24 minutes each may not let CI close.
      - costs the CI aim
      - Preloaded, rung-up starts, row/column tap selectors, and ``.option xtrtol=7 bypass=1`` in the whole-circuit decks.
      - run times printed by every bench, CI time in the README
-     - Missed: one thread takes 874 s (lock), 1099 to 1448 s (step) and 930 to 1082 s (wake); the whole signoff run took 33 minutes on 8 cores.
+     - See R16.
    * - C1
      - Power-down keeps the servo and triangle state as capacitor charge, which leaks away in a long power-down at ff, 85 C; the triangle then restarts near VHALF and the PMOS window never opens.
      - can fail wake after a long power-down
@@ -88,7 +89,7 @@ Every figure is from the schematic and names the run that made it: "signoff run"
      - can hide node excursions
      - Every whole-circuit bench has 10 Mohm from T to VMID, listed with the tank parts.
      - step bench, node_low and node_high
-     - With the resistor in, the step bench keeps T, SWN and SWP between 0.79 V and VGATE - 0.59 V at every corner (signoff run).
+     - With the resistor in, the step bench keeps T, SWN and SWP between 0.47 V and VGATE - 0.49 V at every corner (CI run).
 
 Review of the first landing
 ---------------------------
@@ -114,7 +115,7 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
      - blocks lock, phase, relock
      - A hold switch in the sample cell, driven from the gate driver's first stage (``gatedrv`` STAGE1), isolates the divided nodes before the switch conducts; the logic strobes the StrongARM after the hold through a bridge and a kit buffer, so the strobe edge is a breakpoint.
      - sampler bench and fine sampler bench at tt, ss and ff (records); lock and step benches
-     - @R9@
+     - At a 10 ns step (sampler bench) the decision flips at a reading of -0.62 and -0.76 mV (NMOS and PMOS switch, tt), -0.79 and -0.80 mV (ss), -0.76 and -0.67 mV (ff); at 10 ps (fine sampler bench) -0.67 and -0.80, -0.83 and -0.84, -0.80 and -0.70 mV. The hold leads conduction by 3.4 to 4.6 ns and the latch decides 1 mV in 15.8 to 20.5 ns at every corner and both steps. Listed miss: in the ff fine run one of 29 NMOS windows reads a lead of -2.1 ns (failed_events 1), while its saved waveform shows the hold 3.3 ns before the gate leaves 0 V as in the window before; the probe's current rings between -4 and +4 against its threshold of 1 at the 10 ns steps ahead of each fine stretch, the likely reading. In the whole circuit the lock bench at 10 ns and the lockfine record (5 ns, reltol 1e-4) move the code through the same 29 cycles, first differing at 240 us near lock; the phase at 250 us is 90.87 and 90.86 deg.
    * - R10
      - SIGN changed between the decision and the CLK edge that counted it.
      - blocks lock
@@ -126,37 +127,37 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
      - blocks phase
      - The divider resets onto a reference of its own inside the ``divider`` cell (0.64 VDDA), which no other block uses.
      - lock and step benches: windows per cycle, largest VTRI and VHALF step at a reset
-     - @R11@
+     - One window per switch per cycle in every whole-circuit bench at tt, ss and ff (CI run). The largest VTRI step at a divider reset is 0.90 to 1.76 mV, an upper bound since the resets at the count edges fall where the triangle turns; VHALF moves 0.012 to 0.022 mV. The divider's own reference ripples 8.9 to 10.2 mV (sampler bench) and feeds nothing else.
    * - R12
      - The long benches fell through power-down at the start and began far from their settled state.
      - costs run time, hides the loop
      - The benches run from an operating point with the logic active from t = 0 (``benches/rtl/ttune_logic_preload.sv``, no clock-loss mask), the clock-loss ramps charged, and the triangle, op-amp and servo states of ``benches/lib/start.spice``, made by ``make start`` from 801 us runs of the triangle block (``benches/settle.sp``) at each corner; the step and wake benches preload the codes locked at their corner.
      - lock, step and wake benches: triangle mean error over the last 8 cycles
-     - @R12@
+     - The triangle mean over the last 8 cycles is within 0.11 mV of VREFM in every whole-circuit bench at tt, ss and ff (CI run); the lock and step benches never pass through power-down, and the lock bench's code moves from its third cycle.
    * - R13
      - A 100 ns maximum step put edges on its grid (up to 38 ns) and made the latch nodes ring.
      - blocks every phase row
      - Every whole-circuit deck runs at a 10 ns maximum step.
      - ``make halfstep`` (40 us of the lock deck at tt at 10 and 5 ns, ``tools/edges.tcl``); ``lockfine`` (records: 5 ns, reltol 1e-4)
-     - @R13@
+     - Every whole-circuit deck runs at 10 ns, and the lockfine record confirms the lock figures (R9). Missed: the half-step run moves window edges by 3.6 to 7.5 ns, DR by 4.8 ns and the strobe by 7.5 ns, against 2 ns (doc/failures.rst gives the cause); listed on ``signoff/pending`` as ``halfstep_edges``.
    * - R14
      - DR came about 22 ns after the switch-window centres at tt, 1 deg.
      - costs margin
      - The drive's matched delay in ``lsdrv`` is trimmed to the window centres at the operating codes: 65 kohm (L = 101 um) for the rise, 57 kohm (L = 89 um) for the fall.
      - lock, step and wake benches: DR against the window centres at the switch gates
-     - @R14@
+     - Met at tt: DR comes 4.0 and 0.6 ns (lock), 8.6 and 3.1 ns (step) and 5.8 and -0.2 ns (wake) after the NMOS and PMOS window centres (CI run). At ff it is within 4.3 ns; at ss the NMOS side is 25.1 ns (step) and 20.2 ns (wake) late, which the corners work takes up.
    * - R15
      - The StrongARM's offset reaches the switch node multiplied by 1/k; the whole-circuit benches carry no mismatch.
      - costs margin
      - Divider at k = 2/7 as before; StrongARM input pair and latch sized for 0.6 mV input sigma.
      - ``benches/sampler_mismatch.sp``, 30 fixed-seed samples at tt (``make mismatch``, records)
-     - @R15@
+     - Met: input-referred sigma 0.397 mV (mean -0.14 mV) against 0.6 mV; 1.36 mV at the switch nodes, 0.038 deg at 35.6 mV a degree (the sampler bench's reading moves 11.23 mV over 7 ns of current-zero offset at tt).
    * - R16
      - Whole-circuit runs took 874 to 1448 s on one thread against a 600 s budget.
      - costs the CI aim
      - Segmented string DAC (3980 equations to 480), drain and source resistance dropped on every device but the bank switches and the class-D output, select buffers as kit inv_1, a settled start.
      - run time printed by every bench; CI time in the README
-     - @R16@
+     - Missed: a whole-circuit run took 1358 to 1581 s on one thread in the CI run (lock 1456 s for its 360 us), against 600 s; CI took 29 minutes on 8 cores, and its 11740 s of CPU time make about 100 minutes on 2 cores. Listed on ``signoff/pending`` as ``runtime``.
    * - R17
      - Estimated wire loads were on the digital paths only.
      - costs fidelity

@@ -75,7 +75,7 @@ Each entry gives what failed, its cause and the fix.
      - ``.option xtrtol=7 bypass=1`` in the whole-circuit decks; the runs still take 15 to 24 minutes.
    * - The loop did not lock: from the mid code the code rested at 127 to 129 with the phase at 93.5 deg, and it stayed at the preloaded code after the step.
      - In the whole-circuit decks the StrongARM's small-input decision followed the time step: at steps of 0.5 ns and more it sat balanced through the strobe and the closing switch's kick decided it. SIGN also changed between the decision and the CLK edge that counted it.
-     - A hold switch driven from the gate driver's first stage isolates the divided nodes before the switch conducts, the logic strobes the StrongARM through a bridge and a kit buffer (a breakpoint), and each decision goes into its own flip-flop at DONE. The loop now locks at tt (lock bench, 90.8 deg).
+     - A hold switch driven from the gate driver's first stage isolates the divided nodes before the switch conducts, the logic strobes the StrongARM through a bridge and a kit buffer (a breakpoint), and each decision goes into its own flip-flop at DONE. The loop now locks at tt (lock bench, 89.17 deg in the CI run).
    * - A whole-circuit run of 20 us at a 10 ns step took 166 s, and the 300 us lock 1818 s.
      - The string DAC's two 16 x 16 tap selectors (544 switches with drain and source resistance, 607 resistors) made 3980 of the circuit's 7059 equations.
      - A segmented string: 16 coarse segments and a 16-unit fine string switched across the selected one, 48 switches a side, 480 equations.
@@ -109,3 +109,6 @@ Each entry gives what failed, its cause and the fix.
    * - The whole-circuit benches print a hold-to-closure lead of 1.2 to 9.9 ns, against 3.4 to 4.6 ns in the sampler bench.
      - The whole-circuit figure times the gate crossing VMID +/- 1 V on a 10 ns grid, not the switch's conduction, and the edges there are resolved only to the half-step figure above.
      - The lead is taken from the sampler bench, which probes each switch's conduction and agrees at a 10 ps step; the whole-circuit figure is printed for reference.
+   * - The fine sampler bench at ff read a hold-to-conduction lead of -2.1 ns in one of 29 NMOS windows (failed_events 1).
+     - The conduction probe is a switch finger held at 50 mV by a source; its current rings between -4 and +4 times its threshold at the 10 ns steps ahead of each fine stretch, and the saved waveform of that window shows the hold 3.3 ns before the gate leaves 0 V.
+     - Kept as a listed miss of that record; the probe is to be read by its channel current, free of the ringing, when the sampler benches run at the crossed corners.

@@ -64,44 +64,91 @@ about 11 ohm, for 131 ohm and a Q of 6 in all. CLK must keep running for two cyc
 ## Results
 
 Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads, the logic in Icarus through d_cosim), made by `signoff run signoff/tapcoiltune.toml` at tt
-(1.8 V, 25 C), ss (1.62 V, -40 C, gate 4.5 V, drive 1.98 V) and ff (1.98 V, 85 C, gate 5.5 V,
-drive 1.62 V). Nothing is extracted yet.
+loads, the logic in Icarus through d_cosim). The rows come from the CI run of
+`signoff run signoff/tapcoiltune.toml` at tt (1.8 V, 25 C), ss (1.62 V, -40 C, gate 4.5 V, drive
+1.98 V) and ff (1.98 V, 85 C, gate 5.5 V, drive 1.62 V). Nothing is extracted yet.
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
-| lock_phase_typ | 87.5 to 92.5 deg | 93.46 deg | lock, tt | missed |
-| phase | 87.5 to 92.5 deg | 102.96 to 103.44 deg | step, tt ss ff | missed |
-| relock | at most 300 us | no relock in 354 us | step, tt ss ff | missed |
-| node_low | at least -0.3 V | 0.79 V | step, worst at ss | met |
-| node_high | at most 0.3 V | -0.59 V | step, worst at ss | met |
-| core_current | at most 400 uA | 151.6 uA | step, tt | met |
-| offset_n | sigma at most 2.5 mV | 1.56 mV | offset, tt, 30 samples | met |
-| offset_p | sigma at most 2.5 mV | 1.63 mV | offset, tt, 30 samples | met |
-| pd_current | at most 2 uA | 0.61 to 0.94 uA | wake, tt ss ff | met |
-| wake | at most 250 us | 58 to 98 us | wake, tt ss ff | met |
-| opamp_phase_margin | at least 45 deg | 66.9 to 78.8 deg | opamp, tt ss ff | met |
+| lock_phase_typ | 87.5 to 92.5 deg | 89.17 deg | lock, tt | met |
+| phase | 87.5 to 92.5 deg | 89.49 (tt), 88.83 (ss), 89.00 (ff) deg | step | met |
+| phase_stretch | 89 to 91 deg (stretch) | 88.83 to 89.49 deg | step, tt ss ff | printed: out at ss |
+| relock | at most 300 us | 220.5 (tt), 267.8 (ss), 196.9 (ff) us | step | met |
+| node_low | at least -0.3 V | 0.47 V | step, worst at ss | met |
+| node_high | at most 0.3 V | -0.49 V | step, worst at ss | met |
+| core_current | at most 400 uA | 157.9 uA | step, tt | met |
+| offset_n | sigma at most 2.5 mV | 1.72 mV | offset, tt, 30 samples | met |
+| offset_p | sigma at most 2.5 mV | 1.31 mV | offset, tt, 30 samples | met |
+| pd_current | at most 2 uA | 0.68 to 0.97 uA | wake, tt ss ff | met |
+| wake | at most 250 us | 50.04 to 50.07 us | wake, tt ss ff | met |
+| opamp_phase_margin | at least 45 deg | 66.2 to 78.5 deg | opamp, tt ss ff | met |
 | servo_phase_margin | at least 45 deg | 51.1 to 51.6 deg | servo, tt ss ff | met |
-| bias_startup | at most 20 us | 0.30 to 1.01 us | bias, tt ss ff | met |
+| bias_startup | at most 20 us | 0.45 (ss), 14.4 (tt), 16.6 (ff) us | bias | met |
 | servo_startup | at most 500 us | 157 to 248 us | servo, tt ss ff | met |
+| model_code, logic_bench, logic_reset, flow_violations, four slack rows | | not built yet | | pending |
 
-The loop does not yet lock. From the mid code at 125 kHz the code rests at 127 with the phase at
-93.5 deg, and after the 123 to 127 kHz step it stays at the preloaded code. The NMOS window samples
-"down" while the PMOS window samples "up", so the counts cancel; the window centres stand about
-100 ns apart against their CLK edges while the triangle mean still settles after the preloaded
-start. The wake bench starts from a code near lock and holds 89.3 to 89.4 deg, so its pass says
-little about the loop. These rows are on `signoff/pending` with the reason. The model, the
-logic's own benches and flow, and the drawn slice core are not built yet.
-
-Currents in the step bench at tt: gate rail 8.6 uA, drive rail 2.56 mA. The core figure holds the
+Currents in the step bench at tt: gate rail 9.0 uA, drive rail 2.73 mA. The core figure holds the
 analog blocks and the standard-cell buffers of the logic; the logic itself runs in Icarus and draws
-nothing in these runs. The strobe-to-closure figures that the step bench prints pair the wrong
-edges and are not valid; a whole-circuit run at tt (lock deck, first 60 us) put the strobe 0 to
-13 ns before the gate crossed VGATE/2.
+nothing in these runs. The bias start-up at tt and ff is close to its limit: the bias bench loads
+the reference with the op-amp, servo and clock-loss cells, and the current delivered enters its
+final 5% late.
 
-Run times on one thread (signoff run): lock 874 s, step 1099 to 1448 s, wake 930 to 1082 s, so the
-whole-circuit runs miss the 10-minute budget. CI (`.ci/run` in a clean clone with an empty HOME,
-8 cores) took 26 minutes in its last run.
+The phase is the fundamental of V_DR against that of V_C, one drive cycle at a time, and the row
+figure is its mean over the last 8 cycles (`tools/tankphase.tcl`). The fundamental is used rather
+than a crossing because V_C carries the bank's switching steps. The whole-circuit benches run at a
+10 ns maximum step from a settled start: an operating point with the triangle, op-amp and servo
+states of `benches/lib/start.spice` and the tank rung up; the step and wake benches preload the
+code locked at their corner.
+
+Timing over the last 8 cycles of each whole-circuit bench (`tools/timing.tcl`, same run):
+
+| Bench, corner | Triangle mean error | Window skew | DR after the N / P window centre | Reset step VTRI / VHALF | Windows per cycle | Limit cycle |
+|---|---|---|---|---|---|---|
+| lock, tt | 0.03 mV | -1.3 ns | 4.0 / 0.6 ns | 1.09 / 0.020 mV | 1 | 6.5 LSB |
+| step, tt | 0.04 mV | 0.5 ns | 8.6 / 3.1 ns | 0.90 / 0.022 mV | 1 | 6 LSB |
+| step, ss | -0.06 mV | 2.5 ns | 25.1 / 16.6 ns | 1.01 / 0.012 mV | 1 | 8 LSB |
+| step, ff | 0.11 mV | -0.4 ns | 1.3 / -4.3 ns | 1.76 / 0.016 mV | 1 | 1 LSB |
+| wake, tt | 0.02 mV | 1.4 ns | 5.8 / -0.2 ns | 1.05 / 0.014 mV | 1 | 0 LSB |
+| wake, ss | -0.05 mV | -0.4 ns | 20.2 / 17.0 ns | 1.08 / 0.017 mV | 1 | 0.5 LSB |
+| wake, ff | 0.03 mV | -3.4 ns | -3.2 / -4.0 ns | 1.26 / 0.016 mV | 1 | 0.5 LSB |
+
+The window skew is the offset of the two window centres from half a period apart. The reset step
+of VTRI is an upper bound: the divider resets at the count edges, where the triangle turns, and the
+measure's straight-line fit counts the turn. After wake the triangle mean is within 0.21 to 0.34 mV
+of VREFM one cycle after the hold, and the code moves 1 (tt), 4 (ss) and 2 LSB (ff). From the mid
+code the lock bench overshoots to code 47 and settles within 4 LSB of 88 after about 37 cycles.
+DR is more than 18 ns after the NMOS window centre at ss.
+
+The hold-to-closure figure of the whole-circuit benches is not resolved at their 10 ns step; the
+sampler bench's 3.4 to 4.6 ns (below) is the figure that holds.
+
+### Records
+
+These runs stay outside CI and are recorded here; "records" is
+`signoff sim records/records.toml BENCH --corner C`.
+
+| Run | Command | Result |
+|---|---|---|
+| sampler, 10 ns step | records, sampler, tt ss ff | decision flips at -0.62 to -0.80 mV of switch-node reading; hold 3.4 to 4.6 ns before conduction; 1 mV decided in 15.8 to 20.5 ns; a 4 ns window neither opens OPEN nor strobes; own reference ripple 8.9 to 10.2 mV |
+| sampler, 10 ps step | records, sampler_fine, tt ss ff | flips at -0.67 to -0.84 mV; lead within 0.01 ns and decision times within 0.35 ns of the 10 ns run; at ff one of 29 NMOS windows is a measurement miss (doc/failures.rst) |
+| sampler offset | `make mismatch`, 30 samples at tt | input-referred sigma 0.397 mV, 1.36 mV at the switch nodes, 0.038 deg |
+| half step | `make halfstep`, 40 us of the lock deck at tt | window, strobe and DR edges move up to 7.5 ns between 10 and 5 ns (aim 2 ns): missed |
+| fine lock | records, lockfine, tt (5 ns, reltol 1e-4, 250 us) | 90.86 deg against 90.87 deg at 10 ns; the same code for 29 cycles |
+| clock stop | `make records`, tt | power-down forced 24.4 us after the clock stops, code kept; back within 2.5 deg 136 us after EN |
+| DAC | records, dac, tt ss ff | LSB 0.49 to 0.59 mV, INL at most 0.106 LSB, DNL at most 0.112 LSB, monotonic; 1.3 to 2.0 us full-scale settling |
+| slice trip points | records, slice_trip, ss | every level from 0.1 to 0.7 V trips within 0.049 mV, 17.7 to 18.8 ns |
+| settled start | `make start` (records, settle, tt ss ff) | the states of `benches/lib/start.spice`; servo hold drift below 0.03 mV |
+
+### Run time
+
+Each whole-circuit run took 1358 to 1581 s on one thread in the CI run (lock 1456 s for its
+360 us, step 1358 to 1573 s, wake 1398 to 1581 s), against the 600 s aim: missed, and listed on
+`signoff/pending`. The levers taken so far are the segmented DAC (3980 of the circuit's equations
+down to 480), no drain and source resistance on small devices, kit inv_1 cells for the DAC
+selects and a settled start; the review of the first landing measured the 10 ns step at 1.2 to
+1.4 times the cost of 100 ns. CI (`.ci/run` in a clean clone with an empty HOME, 8 cores) took
+1735 s (29 minutes) in its last run. Its runs add up to 11740 s of CPU time, so on 2 cores CI
+takes about 100 minutes.
 
 ## Requirements
 
@@ -122,7 +169,9 @@ pending list); `.ci/run` calls this:
 
     make test
 
-Runs that are too long for CI are recorded with `make records` (clock stop at tt).
+Runs that are too long for CI are recorded with `make records` (clock stop at tt), `make mismatch`
+(sampler offset), `make halfstep` (edges at half the step) and `make start` (settled start), and the
+others of the records table with `signoff sim records/records.toml BENCH --corner C`.
 
 ## Layout of the project
 
@@ -132,6 +181,7 @@ Runs that are too long for CI are recorded with `make records` (clock stop at tt
 | spice/ | ttune_core.spice (analog blocks) and ttune_top.spice (with the logic through d_cosim) |
 | rtl/ | ttune_integrator, ttune_sequencer and ttune_logic in SystemVerilog |
 | benches/ | ngspice decks; benches/rtl holds the preloaded logic wrapper of the long benches |
-| tools/ | tank-phase and run-time measurements (Tcl), with tests in tests/ |
+| tools/ | tank phase, timing, edges, offset spread, settled start and run time (Tcl), with tests in tests/ |
+| records/ | benches recorded outside CI |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | design review, design failures |
