@@ -23,7 +23,7 @@ clean-clone CI.
      - blocks phase, relock and wake
      - The gear starts at x1/8 after wake and LOAD, rises only after 12 same-direction counts and then every 4, falls one step at a reversal and steps back 3 steps of the old gear (``ttune_integrator`` parameters).
      - step bench (phase, relock, limit cycle), wake bench
-     - The step bench relocks in 220.5 (tt), 267.8 (ss) and 196.9 us (ff), with the phase at 89.49, 88.83 and 89.00 deg and a limit cycle of 6, 8 and 1 LSB over the last 8 cycles (CI run). From the mid code the lock bench overshoots to code 47 and settles within 4 LSB of 88 after about 37 cycles, so the gear still rises too fast for the tank's lag; the retune is left to the corners work.
+     - The step bench relocks in 220.5 (tt), 267.8 (ss) and 196.9 us (ff), with the phase at 89.42, 88.83 and 89.40 deg and a limit cycle of 6, 8 and 0.5 LSB over the last 8 cycles (CI run). From the mid code the lock bench overshoots to code 47 and settles within 4 LSB of 88 after about 37 cycles, so the gear still rises too fast for the tank's lag; the retune is left to the corners work.
    * - R2
      - pfet_01v8 input pairs have no headroom at ss, 1.62 V, -40 C, below every slice level.
      - blocks at ss
@@ -127,7 +127,7 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
      - blocks phase
      - The divider resets onto a reference of its own inside the ``divider`` cell (0.64 VDDA), which no other block uses.
      - lock and step benches: windows per cycle, largest VTRI and VHALF step at a reset
-     - One window per switch per cycle in every whole-circuit bench at tt, ss and ff (CI run). The largest VTRI step at a divider reset is 0.90 to 1.76 mV, an upper bound since the resets at the count edges fall where the triangle turns; VHALF moves 0.012 to 0.022 mV. The divider's own reference ripples 8.9 to 10.2 mV (sampler bench) and feeds nothing else.
+     - One window per switch per cycle in every whole-circuit bench at tt, ss and ff (CI run). The largest VTRI step at a divider reset is 0.67 to 1.43 mV, an upper bound since the resets at the count edges fall where the triangle turns; VHALF moves 0.009 to 0.025 mV. The divider's own reference ripples 8.9 to 10.2 mV (sampler bench) and feeds nothing else.
    * - R12
      - The long benches fell through power-down at the start and began far from their settled state.
      - costs run time, hides the loop
@@ -139,13 +139,13 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
      - blocks every phase row
      - Every whole-circuit deck runs at a 10 ns maximum step.
      - ``make halfstep`` (40 us of the lock deck at tt at 10 and 5 ns, ``tools/edges.tcl``); ``lockfine`` (records: 5 ns, reltol 1e-4)
-     - Every whole-circuit deck runs at 10 ns, and the lockfine record confirms the lock figures (R9). Missed: the half-step run moves window edges by 3.6 to 7.5 ns, DR by 4.8 ns and the strobe by 7.5 ns, against 2 ns (doc/failures.rst gives the cause); listed on ``signoff/pending`` as ``halfstep_edges``.
+     - Every whole-circuit deck runs at 10 ns, and the lockfine record confirms the lock figures (R9). Missed: the half-step run moves window edges by 3.6 to 7.5 ns, DR by 4.8 ns and the strobe by 7.5 ns, against 2 ns (doc/failures.rst gives the cause), and reordering the deck's elements alone moves them by up to 6.8 ns; listed on ``signoff/pending`` as ``halfstep_edges``.
    * - R14
      - DR came about 22 ns after the switch-window centres at tt, 1 deg.
      - costs margin
      - The drive's matched delay in ``lsdrv`` is trimmed to the window centres at the operating codes: 65 kohm (L = 101 um) for the rise, 57 kohm (L = 89 um) for the fall.
      - lock, step and wake benches: DR against the window centres at the switch gates
-     - Met at tt: DR comes 4.0 and 0.6 ns (lock), 8.6 and 3.1 ns (step) and 5.8 and -0.2 ns (wake) after the NMOS and PMOS window centres (CI run). At ff it is within 4.3 ns; at ss the NMOS side is 25.1 ns (step) and 20.2 ns (wake) late, which the corners work takes up.
+     - Met at tt: DR comes 5.0 and 0.6 ns (lock), 8.6 and 3.3 ns (step) and 5.8 and -0.2 ns (wake) after the NMOS and PMOS window centres (CI run). At ff it is within 4.7 ns; at ss it is 24.7 and 18.5 ns (step) and 20.2 and 17.0 ns (wake) late, which the corners work takes up.
    * - R15
      - The StrongARM's offset reaches the switch node multiplied by 1/k; the whole-circuit benches carry no mismatch.
      - costs margin
@@ -157,7 +157,7 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
      - costs the CI aim
      - Segmented string DAC (3980 equations to 480), drain and source resistance dropped on every device but the bank switches and the class-D output, select buffers as kit inv_1, a settled start.
      - run time printed by every bench; CI time in the README
-     - Missed: a whole-circuit run took 1358 to 1581 s on one thread in the CI run (lock 1456 s for its 360 us), against 600 s; CI took 29 minutes on 8 cores, and its 11740 s of CPU time make about 100 minutes on 2 cores. Listed on ``signoff/pending`` as ``runtime``.
+     - Missed: a whole-circuit run took 1300 to 1440 s on one thread in the CI run (lock 1378 s for its 360 us), against 600 s; CI took 26 minutes on 8 cores, and its 10874 s of CPU time make about 91 minutes on 2 cores. Listed on ``signoff/pending`` as ``runtime``.
    * - R17
      - Estimated wire loads were on the digital paths only.
      - costs fidelity

@@ -75,7 +75,7 @@ Each entry gives what failed, its cause and the fix.
      - ``.option xtrtol=7 bypass=1`` in the whole-circuit decks; the runs still take 15 to 24 minutes.
    * - The loop did not lock: from the mid code the code rested at 127 to 129 with the phase at 93.5 deg, and it stayed at the preloaded code after the step.
      - In the whole-circuit decks the StrongARM's small-input decision followed the time step: at steps of 0.5 ns and more it sat balanced through the strobe and the closing switch's kick decided it. SIGN also changed between the decision and the CLK edge that counted it.
-     - A hold switch driven from the gate driver's first stage isolates the divided nodes before the switch conducts, the logic strobes the StrongARM through a bridge and a kit buffer (a breakpoint), and each decision goes into its own flip-flop at DONE. The loop now locks at tt (lock bench, 89.17 deg in the CI run).
+     - A hold switch driven from the gate driver's first stage isolates the divided nodes before the switch conducts, the logic strobes the StrongARM through a bridge and a kit buffer (a breakpoint), and each decision goes into its own flip-flop at DONE. The loop now locks at tt (lock bench, 89.19 deg in the CI run).
    * - A whole-circuit run of 20 us at a 10 ns step took 166 s, and the 300 us lock 1818 s.
      - The string DAC's two 16 x 16 tap selectors (544 switches with drain and source resistance, 607 resistors) made 3980 of the circuit's 7059 equations.
      - A segmented string: 16 coarse segments and a 16-unit fine string switched across the selected one, 48 switches a side, 480 equations.
@@ -102,7 +102,7 @@ Each entry gives what failed, its cause and the fix.
      - The logic's timescale precision is 1 ns, so rounding below that is not reported.
    * - In the half-step run (``make halfstep``: 40 us of the lock deck at tt, 10 ns against 5 ns maximum step) window, strobe and DR edges moved by up to 7.5 ns, where 2 ns was the aim.
      - The slices cross a triangle of 0.1 mV/ns, and at the default reltol of 1e-3 VTRI is solved to about 0.36 mV, 3.6 ns of edge; with reltol 1e-4 the window edges agreed within 0.8 ns at 10, 5 and 2 ns steps. DR's edges come from the drive delay's RC ramp into a latch and still moved 7 to 9 ns at 10 ns with reltol 1e-4; they settle only at 5 ns and below.
-     - None within the run-time budget: reltol 1e-4 costs 1.9 times and a 5 ns step about twice again. The lock phase is checked at 5 ns and reltol 1e-4 by the ``lockfine`` record instead, and the edge figure stays on ``signoff/pending`` (``halfstep_edges``).
+     - None within the run-time budget: reltol 1e-4 costs 1.9 times and a 5 ns step about twice again. The same 40 us at the same 10 ns step, with the bench's elements in another order (the shared bench harness), moved the edges by up to 6.8 ns as well, so the edge times carry that much solver noise at reltol 1e-3. The lock phase is checked at 5 ns and reltol 1e-4 by the ``lockfine`` record instead, and the edge figure stays on ``signoff/pending`` (``halfstep_edges``).
    * - From the mid code the 250 us lock bench still swung near its end (code 71 to 143 over the last 8 cycles, a limit cycle of 36 LSB), although its mean phase was 90.9 deg.
      - The gear climbs to x16 over 38 codes before the tank, which answers about two cycles late, reports the crossing: the code overshot to 47, and each reversal lowers the gear one step only.
      - The lock bench runs 360 us, so that its last 8 cycles come after the code settles; the gear parameters are left for the corners work, which retunes them from the step bench's code trace.

@@ -13,7 +13,7 @@
 .model ttune_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ttune_logic_preload.vvp"]
 
 * Locked codes at each corner, told apart by the gate rail: with them the step and wake benches
-* hold 87.5 to 89.1 deg over their first two cycles, and the lock bench settles at 88 to 89 at tt
+* hold 87.4 to 89.5 deg over their first two cycles, and the lock bench settles at 87 to 90 at tt
 * (CI run of signoff/tapcoiltune.toml)
 .param lock_code_123 = 'vgate < 4.75 ? 118 : (vgate > 5.25 ? 203 : 152)'
 .param lock_code_125 = 'vgate < 4.75 ? 67 : (vgate > 5.25 ? 124 : 90)'

@@ -70,9 +70,9 @@ loads, the logic in Icarus through d_cosim). The rows come from the CI run of
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
-| lock_phase_typ | 87.5 to 92.5 deg | 89.17 deg | lock, tt | met |
-| phase | 87.5 to 92.5 deg | 89.49 (tt), 88.83 (ss), 89.00 (ff) deg | step | met |
-| phase_stretch | 89 to 91 deg (stretch) | 88.83 to 89.49 deg | step, tt ss ff | printed: out at ss |
+| lock_phase_typ | 87.5 to 92.5 deg | 89.19 deg | lock, tt | met |
+| phase | 87.5 to 92.5 deg | 89.42 (tt), 88.83 (ss), 89.40 (ff) deg | step | met |
+| phase_stretch | 89 to 91 deg (stretch) | 88.83 to 89.42 deg | step, tt ss ff | printed: out at ss |
 | relock | at most 300 us | 220.5 (tt), 267.8 (ss), 196.9 (ff) us | step | met |
 | node_low | at least -0.3 V | 0.47 V | step, worst at ss | met |
 | node_high | at most 0.3 V | -0.49 V | step, worst at ss | met |
@@ -87,7 +87,7 @@ loads, the logic in Icarus through d_cosim). The rows come from the CI run of
 | servo_startup | at most 500 us | 157 to 248 us | servo, tt ss ff | met |
 | model_code, logic_bench, logic_reset, flow_violations, four slack rows | | not built yet | | pending |
 
-Currents in the step bench at tt: gate rail 9.0 uA, drive rail 2.73 mA. The core figure holds the
+Currents in the step bench at tt: gate rail 8.9 uA, drive rail 2.73 mA. The core figure holds the
 analog blocks and the standard-cell buffers of the logic; the logic itself runs in Icarus and draws
 nothing in these runs. The bias start-up at tt and ff is close to its limit: the bias bench loads
 the reference with the op-amp, servo and clock-loss cells, and the current delivered enters its
@@ -104,20 +104,22 @@ Timing over the last 8 cycles of each whole-circuit bench (`tools/timing.tcl`, s
 
 | Bench, corner | Triangle mean error | Window skew | DR after the N / P window centre | Reset step VTRI / VHALF | Windows per cycle | Limit cycle |
 |---|---|---|---|---|---|---|
-| lock, tt | 0.03 mV | -1.3 ns | 4.0 / 0.6 ns | 1.09 / 0.020 mV | 1 | 6.5 LSB |
-| step, tt | 0.04 mV | 0.5 ns | 8.6 / 3.1 ns | 0.90 / 0.022 mV | 1 | 6 LSB |
-| step, ss | -0.06 mV | 2.5 ns | 25.1 / 16.6 ns | 1.01 / 0.012 mV | 1 | 8 LSB |
-| step, ff | 0.11 mV | -0.4 ns | 1.3 / -4.3 ns | 1.76 / 0.016 mV | 1 | 1 LSB |
+| lock, tt | 0.02 mV | -1.1 ns | 5.0 / 0.6 ns | 0.81 / 0.017 mV | 1 | 6.5 LSB |
+| step, tt | 0.04 mV | 0.1 ns | 8.6 / 3.3 ns | 1.18 / 0.021 mV | 1 | 6 LSB |
+| step, ss | -0.04 mV | -0.6 ns | 24.7 / 18.5 ns | 0.67 / 0.009 mV | 1 | 8 LSB |
+| step, ff | 0.14 mV | -1.4 ns | 1.1 / -4.7 ns | 1.43 / 0.025 mV | 1 | 0.5 LSB |
 | wake, tt | 0.02 mV | 1.4 ns | 5.8 / -0.2 ns | 1.05 / 0.014 mV | 1 | 0 LSB |
 | wake, ss | -0.05 mV | -0.4 ns | 20.2 / 17.0 ns | 1.08 / 0.017 mV | 1 | 0.5 LSB |
 | wake, ff | 0.03 mV | -3.4 ns | -3.2 / -4.0 ns | 1.26 / 0.016 mV | 1 | 0.5 LSB |
 
-The window skew is the offset of the two window centres from half a period apart. The reset step
+The window skew is the offset of the two window centres from half a period apart. Edge times
+in these runs carry up to about 7 ns of solver noise (half-step record below). The reset step
 of VTRI is an upper bound: the divider resets at the count edges, where the triangle turns, and the
 measure's straight-line fit counts the turn. After wake the triangle mean is within 0.21 to 0.34 mV
 of VREFM one cycle after the hold, and the code moves 1 (tt), 4 (ss) and 2 LSB (ff). From the mid
 code the lock bench overshoots to code 47 and settles within 4 LSB of 88 after about 37 cycles.
-DR is more than 18 ns after the NMOS window centre at ss.
+DR is more than 18 ns after both window centres at ss in the step bench, and after the NMOS one
+in the wake bench.
 
 The hold-to-closure figure of the whole-circuit benches is not resolved at their 10 ns step; the
 sampler bench's 3.4 to 4.6 ns (below) is the figure that holds.
@@ -125,14 +127,16 @@ sampler bench's 3.4 to 4.6 ns (below) is the figure that holds.
 ### Records
 
 These runs stay outside CI and are recorded here; "records" is
-`signoff sim records/records.toml BENCH --corner C`.
+`signoff sim records/records.toml BENCH --corner C`. The half-step and fine-lock runs were made before
+the whole-circuit decks shared one harness (`benches/lib/whole.spice`): the same circuit with its
+elements in another order.
 
 | Run | Command | Result |
 |---|---|---|
 | sampler, 10 ns step | records, sampler, tt ss ff | decision flips at -0.62 to -0.80 mV of switch-node reading; hold 3.4 to 4.6 ns before conduction; 1 mV decided in 15.8 to 20.5 ns; a 4 ns window neither opens OPEN nor strobes; own reference ripple 8.9 to 10.2 mV |
 | sampler, 10 ps step | records, sampler_fine, tt ss ff | flips at -0.67 to -0.84 mV; lead within 0.01 ns and decision times within 0.35 ns of the 10 ns run; at ff one of 29 NMOS windows is a measurement miss (doc/failures.rst) |
 | sampler offset | `make mismatch`, 30 samples at tt | input-referred sigma 0.397 mV, 1.36 mV at the switch nodes, 0.038 deg |
-| half step | `make halfstep`, 40 us of the lock deck at tt | window, strobe and DR edges move up to 7.5 ns between 10 and 5 ns (aim 2 ns): missed |
+| half step | `make halfstep`, 40 us of the lock deck at tt | window, strobe and DR edges move up to 7.5 ns between 10 and 5 ns (aim 2 ns): missed; the same step with the deck's elements reordered moves them up to 6.8 ns |
 | fine lock | records, lockfine, tt (5 ns, reltol 1e-4, 250 us) | 90.86 deg against 90.87 deg at 10 ns; the same code for 29 cycles |
 | clock stop | `make records`, tt | power-down forced 24.4 us after the clock stops, code kept; back within 2.5 deg 136 us after EN |
 | DAC | records, dac, tt ss ff | LSB 0.49 to 0.59 mV, INL at most 0.106 LSB, DNL at most 0.112 LSB, monotonic; 1.3 to 2.0 us full-scale settling |
@@ -141,14 +145,14 @@ These runs stay outside CI and are recorded here; "records" is
 
 ### Run time
 
-Each whole-circuit run took 1358 to 1581 s on one thread in the CI run (lock 1456 s for its
-360 us, step 1358 to 1573 s, wake 1398 to 1581 s), against the 600 s aim: missed, and listed on
+Each whole-circuit run took 1300 to 1440 s on one thread in the CI run (lock 1378 s for its
+360 us, step 1304 to 1440 s, wake 1300 to 1406 s), against the 600 s aim: missed, and listed on
 `signoff/pending`. The levers taken so far are the segmented DAC (3980 of the circuit's equations
 down to 480), no drain and source resistance on small devices, kit inv_1 cells for the DAC
 selects and a settled start; the review of the first landing measured the 10 ns step at 1.2 to
 1.4 times the cost of 100 ns. CI (`.ci/run` in a clean clone with an empty HOME, 8 cores) took
-1735 s (29 minutes) in its last run. Its runs add up to 11740 s of CPU time, so on 2 cores CI
-takes about 100 minutes.
+1540 s (26 minutes) in its last run. Its runs add up to 10874 s of CPU time, so on 2 cores CI
+takes about 91 minutes.
 
 ## Requirements
 
