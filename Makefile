@@ -8,22 +8,43 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist rtl check test signoff records start halfstep mismatch clean
+.PHONY: all netlist rtl layout png check test signoff records start halfstep mismatch stepmismatch dacmismatch clean
 
 RTL := rtl/ttune_integrator.sv rtl/ttune_sequencer.sv rtl/ttune_logic.sv
 IVERILOG := iverilog -g2012
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
-rtl: $(BUILD)/rtl/ttune_logic.vvp $(BUILD)/rtl/ttune_logic_preload.vvp
+rtl: $(BUILD)/rtl/ttune_logic.vvp $(BUILD)/rtl/ttune_logic_preload.vvp $(BUILD)/rtl/ttune_logic_charge4.vvp
+
+# Draw the slice core
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: $(BUILD)/layout/slicecore.gds
+
+$(BUILD)/layout/slicecore.gds: layout/slicecore.tcl
+	@mkdir -p $(dir $@)
+	@echo "draw slicecore"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicecore.tcl > $(BUILD)/layout.log 2>&1 < /dev/null \
+	  || { cat $(BUILD)/layout.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS"; cat $(BUILD)/layout.log; exit 1; }
+
+# Picture of the core for the docs, committed
+png: $(BUILD)/layout/slicecore.gds
+	klayout -b -r layout/png.py
 
 # Compile the logic for d_cosim
 $(BUILD)/rtl/ttune_logic.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	@echo "compile ttune_logic"
 	@$(IVERILOG) -s ttune_logic -o $@ $(RTL) > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
+
+# Logic with a 4-cycle first-wake charge, for the cold-start record that starts with VMID charged
+$(BUILD)/rtl/ttune_logic_charge4.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	@echo "compile ttune_logic_charge4"
+	@$(IVERILOG) -s ttune_logic -P ttune_logic.CHARGE_CYCLES=4 -o $@ $(RTL) > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
 
 $(BUILD)/rtl/ttune_logic_preload.vvp: $(RTL) benches/rtl/ttune_logic_preload.sv
 	@mkdir -p $(dir $@)
@@ -62,9 +83,22 @@ signoff: all
 
 test: check signoff
 
-# Runs recorded outside CI
-records: all
-	signoff sim records/records.toml clockstop --corner tt
+# Runs recorded outside CI: clock stop, cold start and a drive outside the tuning range.
+# The VMID charge runs at ss, where the charger is slowest. Run them side by side with make -j4.
+RECORDS := clockstop coldcharge coldlock outrange
+RECORD_CORNER = $(if $(filter coldcharge,$*),ss,tt)
+records: $(RECORDS:%=record-%)
+
+record-%: all
+	signoff sim records/records.toml $* --corner $(RECORD_CORNER) --out $(BUILD)/records/$*
+
+# Step bench at tt with 5 fixed-seed mismatch samples
+stepmismatch: all
+	signoff sim records/records.toml stepmc --corner tt --samples 5 -j 5 --out $(BUILD)/records/stepmc
+
+# DAC at tt with 10 fixed-seed mismatch samples
+dacmismatch: all
+	signoff sim records/records.toml dac --corner tt --samples 10 -j 2 --out $(BUILD)/records/dacmc
 
 # Settled start of the whole-circuit benches, from the triangle block at each corner
 start: all

@@ -35,6 +35,9 @@ xdiode_p_final final_isnk2 final_isnk2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w
 bdeviation_source deviation_source 0 v='abs(i(vsource_test)/i(vsource_final) - 1)'
 bdeviation_sink deviation_sink 0 v='abs(i(vsink_test)/i(vsink_final) - 1)'
 
+* Trapezoidal integration rings point to point in the currents read through the sensing sources,
+* by up to 8% at ss, 1.98 V, which the start-up measure would take for a late settling.
+.option method=gear
 .tran 5n 20u
 
 * start-up: last entry into 5%, and within 5% at the end

@@ -107,13 +107,12 @@ xdac vddac 0 en vrefm vhalf vtunep vtunen
 + prow15 prow14 prow13 prow12 prow11 prow10 prow9 prow8 prow7 prow6 prow5 prow4 prow3 prow2 prow1 prow0
 + pcol15 pcol14 pcol13 pcol12 pcol11 pcol10 pcol9 pcol8 pcol7 pcol6 pcol5 pcol4 pcol3 pcol2 pcol1 pcol0
 + nrow15 nrow14 nrow13 nrow12 nrow11 nrow10 nrow9 nrow8 nrow7 nrow6 nrow5 nrow4 nrow3 nrow2 nrow1 nrow0
-+ ncol15 ncol14 ncol13 ncol12 ncol11 ncol10 ncol9 ncol8 ncol7 ncol6 ncol5 ncol4 ncol3 ncol2 ncol1 ncol0 dac
++ ncol15 ncol14 ncol13 ncol12 ncol11 ncol10 ncol9 ncol8 ncol7 ncol6 ncol5 ncol4 ncol3 ncol2 ncol1 ncol0 nc0 pc0 dac
 
 * slice comparators as the tap loads, triangle held at VREFM's nominal value
 vtri src 0 '0.2*vdd'
 rsrc src vtri 1k
-xwinn vdda 0 vtri vtunep winn isnk1 en slice
-xwinp vdda 0 vtunen vtri winp isnk2 en slice
+xcore vdda 0 vtri vtunep vtunen vrefm nc0 pc0 winn winp isnk1 isnk2 en slicecore
 cwinn winn 0 20f
 cwinp winp 0 20f
 

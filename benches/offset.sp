@@ -4,10 +4,9 @@ Slice comparator offsets against the DAC taps
 .param amp = 0.2
 .param tramp = 4u
 
-* supplies, separate so that each slice current is seen
+* supplies, separate so that the core current is seen
 vddd vddd 0 {vdd}
-vddn vddn 0 {vdd}
-vddp vddp 0 {vdd}
+vddc vddc 0 {vdd}
 ven en 0 {vdd}
 
 * DAC at code 128 on both sides: row 8, column 0
@@ -15,15 +14,14 @@ xdac vddd 0 en vrefm vhalf vtunep vtunen
 + 0 0 0 0 0 0 0 vddd 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddd
 + 0 0 0 0 0 0 0 vddd 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddd dac
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddd nc0 pc0 dac
 
 * one triangle sweep up and down through both taps, 0.1 mV/ns, through 1 k
 vsrc src 0 pwl(0 'vmean-amp' 1u 'vmean-amp' '1u+tramp' 'vmean+amp' '1u+2*tramp' 'vmean-amp')
 rsrc src vtri 1k
 
-* the two slices as in the circuit
-xwinn vddn 0 vtri vtunep winn isnkn en slice
-xwinp vddp 0 vtunen vtri winp isnkp en slice
+* the slice core as in the circuit
+xcore vddc 0 vtri vtunep vtunen vrefm nc0 pc0 winn winp isnkn isnkp en slicecore
 cwinn winn 0 20f
 cwinp winp 0 20f
 
@@ -34,7 +32,7 @@ rbp isnkp nbp 100k
 ibp nbp 0 5u
 
 .tran 1n '1u+2*tramp'
-.save v(vtri) v(vtunep) v(vtunen) v(winn) v(winp) i(vddn) i(vddp) i(vddd)
+.save v(vtri) v(vtunep) v(vtunen) v(winn) v(winp) i(vddc) i(vddd)
 
 * trip errors against the own tap in the same run
 .meas tran en_rise find par('v(vtri)-v(vtunep)') when v(winn)='vdd/2' rise=1
@@ -88,11 +86,9 @@ ibp nbp 0 5u
 .meas tran chatter_p_ns param='(cp2-cp1+cp4-cp3)*1e9'
 
 * currents while idle
-.meas tran in_avg avg i(vddn) from=0.5u to=1u
-.meas tran ip_avg avg i(vddp) from=0.5u to=1u
+.meas tran ic_avg avg i(vddc) from=0.5u to=1u
 .meas tran id_avg avg i(vddd) from=0.5u to=1u
-.meas tran slice_n_ua param='-in_avg*1e6'
-.meas tran slice_p_ua param='-ip_avg*1e6'
+.meas tran core_ua param='-ic_avg*1e6'
 .meas tran string_ua param='-id_avg*1e6'
 
 .control

@@ -29,7 +29,7 @@ xtri vdd 0 clk sum out_feedback en tri
 xservo vdd 0 out_amp vrefm sum isrc2 en en servo
 xclkloss vdd 0 0 en loss isrc3 clkloss
 
-* slice inputs: two pfet_01v8_lvt gates sized as in the slice cell (W/L 100/1.5), and the wiring
+* slice inputs: two pfet_01v8_lvt gates sized as in the slice core (W/L 100/1.5), and the wiring
 xslice_n 0 out_amp tail_n vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xslice_p 0 out_amp tail_p vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 itail_n vdd tail_n 20u

@@ -29,9 +29,6 @@ xswn swn vmid gate_n 0 swn
 xswp swp vmid gate_p vgate swp
 rswn swn vmid 1k
 rswp swp vmid 1k
-xsam vdda vgate 0 winn winp en strobe rst sample
-cstrobe strobe 0 60f
-crst rst 0 40f
 
 * drive path into a tank started near its steady state, three cycles, then held low
 * The operating point holds V_C at its trough through the coil with no coil current.
@@ -69,7 +66,6 @@ xlsn_pd vdda_pd vgate_pd 0 0 0 pd1 pd2 lsgate
 xlsp_pd vdda_pd vgate_pd 0 0 0 pd3 pd4 lsgate
 xgdn_pd vgate_pd 0 pd2 pd_gate_n pd_stage1_n gatedrv
 xgdp_pd vgate_pd 0 pd3 pd_gate_p pd_stage1_p gatedrv
-xsam_pd vdda_pd vgate_pd 0 0 0 0 pd5 pd6 sample
 xlsd_pd vdda_pd vdrv_pd 0 0 0 pd_drive_in lsdrv
 xcd_pd vdrv_cd 0 pd_drive_in pd_dr classd
 xswn_pd swn_pd vmid_sw pd_gate_n 0 swn
@@ -94,16 +90,15 @@ cmid mid 0 1u
 .meas tran gate_open_p_ns param='open_p*1e9'
 .meas tran gate_close_p_ns param='close_p*1e9'
 .meas tran window_shift_ns param='(open_n+close_n+open_p+close_p)/4*1e9'
-.meas tran strobe_n trig v(strobe) val='vdd/2' rise=1 targ v(gate_n) val='vgate/2+1' rise=1
-.meas tran strobe_p trig v(strobe) val='vdd/2' rise=2 targ v(gate_p) val='vgate/2-1' fall=1
-.meas tran strobe_to_closure_n_ns param='strobe_n*1e9'
-.meas tran strobe_to_closure_p_ns param='strobe_p*1e9'
-.meas tran reset_release trig v(winn) val='vdd/2' rise=1 targ v(rst) val='vdd/2' fall=1
-.meas tran reset_return trig v(gate_n) val='vgate/2+1' rise=1 targ v(rst) val='vdd/2' rise=1
-.meas tran reset_release_ns param='reset_release*1e9'
-.meas tran reset_after_closure_ns param='reset_return*1e9'
-.meas tran strobe_width trig v(strobe) val='vdd/2' rise=1 targ v(strobe) val='vdd/2' fall=1
-.meas tran strobe_width_ns param='strobe_width*1e9'
+
+* gate levels: each switch gate before and inside its window
+.meas tran gate_n_closed_v min v(gate_n) from=1.5u to=1.9u
+.meas tran gate_n_open_v max v(gate_n) from=3u to=3.9u
+.meas tran gate_p_closed_v max v(gate_p) from=5.5u to=5.9u
+.meas tran gate_p_open_v min v(gate_p) from=7u to=7.9u
+.meas tran gate_n_closed_less_rail_v param='gate_n_closed_v-vgate'
+.meas tran dr_high_v max v(dr) from=1u to=9u
+.meas tran dr_low_v min v(dr) from=1u to=9u
 
 * drive path, CLK to DR
 .meas tran lsdrv_rise trig v(clk) val='vdd/2' rise=2 targ v(drive_in) val='vdrv/2' rise=2
@@ -155,9 +150,6 @@ cmid mid 0 1u
 .meas tran vmid_divider_ua param='-ivm_gate*1e6'
 .meas tran vmid_core_na param='-ivm_core*1e9'
 
-* sampler outputs with RUN low
-.meas tran pd_strobe_v find v(pd5) at=69m
-.meas tran pd_reset_v find v(pd6) at=69m
 
 * mid-rail charge
 .meas tran vmid_reach when v(mid)='0.98*vgate/2' rise=1

@@ -24,7 +24,7 @@ rhalf_a a_half_source a_vhalf 45k
 chalf_a a_vhalf 0 5p
 vrefm_a a_refm_source 0 {0.2*vdd}
 rrefm_a a_refm_source a_vrefm 30k
-* slice input gates (W/L 100/1.5 as in the slice cell), estimated VTRI wiring, slice bias diodes
+* slice input gates (W/L 100/1.5 as in the slice core), estimated VTRI wiring, slice bias diodes
 xslice_n_a 0 a_vtri a_tail_n vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xslice_p_a 0 a_vtri a_tail_p vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 itail_n_a vdd a_tail_n 20u
@@ -42,7 +42,7 @@ rhalf_b b_half_source b_vhalf 45k
 chalf_b b_vhalf 0 5p
 vrefm_b b_refm_source 0 {0.2*vdd}
 rrefm_b b_refm_source b_vrefm 30k
-* slice input gates (W/L 100/1.5 as in the slice cell), estimated VTRI wiring, slice bias diodes
+* slice input gates (W/L 100/1.5 as in the slice core), estimated VTRI wiring, slice bias diodes
 xslice_n_b 0 b_vtri b_tail_n vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xslice_p_b 0 b_vtri b_tail_p vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 itail_n_b vdd b_tail_n 20u
@@ -89,7 +89,7 @@ rhalf_t1 t1_half_source t1_vhalf 45k
 chalf_t1 t1_vhalf 0 5p
 vrefm_t1 t1_refm_source 0 {0.2*vdd}
 rrefm_t1 t1_refm_source t1_vrefm 30k
-* slice input gates (W/L 100/1.5 as in the slice cell), estimated VTRI wiring, slice bias diodes
+* slice input gates (W/L 100/1.5 as in the slice core), estimated VTRI wiring, slice bias diodes
 xslice_n_t1 0 t1_vtri t1_tail_n vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xslice_p_t1 0 t1_vtri t1_tail_p vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 itail_n_t1 vdd t1_tail_n 20u
@@ -113,7 +113,7 @@ rhalf_t2 t2_half_source t2_vhalf 45k
 chalf_t2 t2_vhalf 0 5p
 vrefm_t2 t2_refm_source 0 {0.2*vdd}
 rrefm_t2 t2_refm_source t2_vrefm 30k
-* slice input gates (W/L 100/1.5 as in the slice cell), estimated VTRI wiring, slice bias diodes
+* slice input gates (W/L 100/1.5 as in the slice core), estimated VTRI wiring, slice bias diodes
 xslice_n_t2 0 t2_vtri t2_tail_n vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xslice_p_t2 0 t2_vtri t2_tail_p vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 itail_n_t2 vdd t2_tail_n 20u
@@ -137,7 +137,7 @@ rhalf_t3 t3_half_source t3_vhalf 45k
 chalf_t3 t3_vhalf 0 5p
 vrefm_t3 t3_refm_source 0 {0.2*vdd}
 rrefm_t3 t3_refm_source t3_vrefm 30k
-* slice input gates (W/L 100/1.5 as in the slice cell), estimated VTRI wiring, slice bias diodes
+* slice input gates (W/L 100/1.5 as in the slice core), estimated VTRI wiring, slice bias diodes
 xslice_n_t3 0 t3_vtri t3_tail_n vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xslice_p_t3 0 t3_vtri t3_tail_p vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 itail_n_t3 vdd t3_tail_n 20u
@@ -161,7 +161,7 @@ rhalf_t4 t4_half_source t4_vhalf 45k
 chalf_t4 t4_vhalf 0 5p
 vrefm_t4 t4_refm_source 0 {0.2*vdd}
 rrefm_t4 t4_refm_source t4_vrefm 30k
-* slice input gates (W/L 100/1.5 as in the slice cell), estimated VTRI wiring, slice bias diodes
+* slice input gates (W/L 100/1.5 as in the slice core), estimated VTRI wiring, slice bias diodes
 xslice_n_t4 0 t4_vtri t4_tail_n vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 xslice_p_t4 0 t4_vtri t4_tail_p vdd sky130_fd_pr__pfet_01v8_lvt l=1.5 w=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 itail_n_t4 vdd t4_tail_n 20u

@@ -26,9 +26,8 @@ xdac vdda vss en vrefm vhalf vtunep vtunen
 + vss vss vss vss vss vss vss vdda vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdda
 + vss vss vss vss vss vss vss vdda vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdda dac
-xslicen vdda vss vtri vtunep winn isnk1 en slice
-xslicep vdda vss vtunen vtri winp isnk2 en slice
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdda nc0 pc0 dac
+xcore vdda vss vtri vtunep vtunen vrefm nc0 pc0 winn winp isnk1 isnk2 en slicecore
 cwinn winn vss 20f
 cwinp winp vss 20f
 .ends block

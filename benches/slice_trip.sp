@@ -9,11 +9,14 @@ Slice comparator trip points across the input range
 vdda vdda 0 {vdd}
 ven en 0 pwl(0 {vdd} 'tend+100n' {vdd} 'tend+101n' 0)
 
-* one comparator per level, input ramps across the level and back at the triangle slope
+* one core per level, the NMOS comparator's input ramps across the level and back at the triangle slope
 .subckt level_probe vdda en out lev
-xdut vdda 0 inp lev out isnk en slice
+xdut vdda 0 inp lev lev 0 0 0 out outp isnk isnkp en slicecore
 rb isnk nb 100k
 ib nb 0 pwl(0 5u 'tend+100n' 5u 'tend+101n' 0)
+rbp isnkp nbp 100k
+ibp nbp 0 pwl(0 5u 'tend+100n' 5u 'tend+101n' 0)
+cp outp 0 20f
 vin inp lev pwl(0 '-span' 200n '-span' tup 'span' '400n+2*span/slope' 'span' tend '-span')
 cl out 0 20f
 .ends
@@ -67,13 +70,13 @@ x7 vdda en o7 l7 level_probe
 .meas tran delay_rise_700_ns param='rise_700/slope*1e9'
 .meas tran delay_fall_700_ns param='-fall_700/slope*1e9'
 
-* current per comparator with the output low and high, then in power-down
+* current per core (both comparators) with the NMOS output low and high, then in power-down
 .meas tran ilow avg i(vdda) from=100n to=200n
 .meas tran ihigh avg i(vdda) from='tup+100n' to='tup+200n'
 .meas tran ipd avg i(vdda) from='tend+1.5u' to='tend+2u'
-.meas tran slice_low_ua param='-ilow/7*1e6'
-.meas tran slice_high_ua param='-ihigh/7*1e6'
-.meas tran slice_pd_na param='-ipd/7*1e9'
+.meas tran core_low_ua param='-ilow/7*1e6'
+.meas tran core_high_ua param='-ihigh/7*1e6'
+.meas tran core_pd_na param='-ipd/7*1e9'
 .meas tran out_pd_mv find par('max(v(o1),max(v(o4),v(o7)))*1e3') at='tend+2u'
 
 .control

@@ -21,9 +21,9 @@ clean-clone CI.
    * - R1
      - The tank answers a code change only after about four counts, so a gear that rises on every run climbs to x16 and the code swings 40 codes.
      - blocks phase, relock and wake
-     - The gear starts at x1/8 after wake and LOAD, rises only after 12 same-direction counts and then every 4, falls one step at a reversal and steps back 3 steps of the old gear (``ttune_integrator`` parameters).
-     - step bench (phase, relock, limit cycle), wake bench
-     - The step bench relocks in 220.5 (tt), 267.8 (ss) and 196.9 us (ff), with the phase at 89.42, 88.83 and 89.40 deg and a limit cycle of 6, 8 and 0.5 LSB over the last 8 cycles (CI run). From the mid code the lock bench overshoots to code 47 and settles within 4 LSB of 88 after about 37 cycles, so the gear still rises too fast for the tank's lag; the retune is left to the corners work.
+     - The gear starts at x1/8 after wake and LOAD, rises only after 16 same-direction counts and then on every count of the run, falls one step at a reversal and steps back 4 steps of the old gear (``ttune_integrator`` parameters), under a ceiling of x8 (GAIN 6) in the benches. The first landing's 12, 4 and 3 under x16 crossed to the floor and relocked in 268 us at ss (doc/failures.rst).
+     - step bench (phase, relock, limit cycle), wake bench, step bench with 5 mismatch samples
+     - The step bench relocks in 173 (tt), 165 (ss) and 158 us (ff) with a limit cycle of 0 to 1 LSB (signoff sim, extracted core; the CI run repeats them). With 5 mismatch samples at tt it relocks in 142 to 173 us (``make stepmismatch``).
    * - R2
      - pfet_01v8 input pairs have no headroom at ss, 1.62 V, -40 C, below every slice level.
      - blocks at ss
@@ -59,7 +59,7 @@ clean-clone CI.
      - minor
      - A clock-loss one-shot of about three periods forces power-down asynchronously.
      - ``make records`` (clock stop), sequencer test in ``make check``
-     - The sequencer test passes the clock-loss cases. In the clock-stop run at tt (``make records``) the clock stops for 60 us while enabled: the one-shot forces power-down 24.4 us after the last edge with the code kept (90 before and after); after EN returns the phase stands at 64 to 81 deg for about 100 us and is back within 2.5 deg 136 us after EN, inside the wake row's 250 us.
+     - The sequencer test passes the clock-loss cases. In the clock-stop run at tt (``make records``, extracted core) the clock stops for 60 us while enabled: the one-shot forces power-down 24.4 us after the last edge with the code kept (91 before and after), and the phase is back within 2.5 deg 136.05 us after EN, inside the wake row's 250 us (89.28 deg at the end).
    * - R8
      - Whole-circuit runs of 12 to 24 minutes each may not let CI close.
      - costs the CI aim
@@ -143,9 +143,9 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
    * - R14
      - DR came about 22 ns after the switch-window centres at tt, 1 deg.
      - costs margin
-     - The drive's matched delay in ``lsdrv`` is trimmed to the window centres at the operating codes: 65 kohm (L = 101 um) for the rise, 57 kohm (L = 89 um) for the fall.
-     - lock, step and wake benches: DR against the window centres at the switch gates
-     - Met at tt: DR comes 5.0 and 0.6 ns (lock), 8.6 and 3.3 ns (step) and 5.8 and -0.2 ns (wake) after the NMOS and PMOS window centres (CI run). At ff it is within 4.7 ns; at ss it is 24.7 and 18.5 ns (step) and 20.2 and 17.0 ns (wake) late, which the corners work takes up.
+     - The drive's matched delay in ``lsdrv`` is trimmed to the window centres of the drawn slice core: 69 kohm (L = 107 um) for the rise, 68 kohm (L = 106 um) for the fall. Its RC follows the resistor and capacitor corners, so DR moves 31 ns from ss to ff against the windows, and the trim centres that spread.
+     - step bench: DR against the window centres at the switch gates, row dr_offset (at most 18 ns either way)
+     - Met at every corner: DR comes 15.4 and 4.7 ns (ss), -3.6 and -5.9 ns (tt) and -16.0 and -15.5 ns (ff) after the NMOS and PMOS window centres (signoff sim, extracted core). The earlier trims are in doc/failures.rst.
    * - R15
      - The StrongARM's offset reaches the switch node multiplied by 1/k; the whole-circuit benches carry no mismatch.
      - costs margin
@@ -161,15 +161,15 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
    * - R17
      - Estimated wire loads were on the digital paths only.
      - costs fidelity
-     - Estimated wire capacitance on every analog net of every schematic (the slice's and the DAC's through their generators).
+     - Estimated wire capacitance on every analog net of every schematic (the DAC's through its generator). The slice core is drawn, and its extraction replaces its estimate.
      - every bench
-     - Done in bias, opamp, tri, servo, clkloss, dac, slice, lsgate, lsdrv, gatedrv, classd, swn, swp, vmid, divider, strongarm and sample; every bench of ``signoff run`` uses them.
+     - Done in bias, opamp, tri, servo, clkloss, dac, lsgate, lsdrv, gatedrv, classd, swn, swp, vmid, divider, strongarm and sample; the slice core is simulated from its extraction (872 fF of wiring) in every bench of ``signoff run``.
    * - R18
      - The servo and triangle state survive power-down only as capacitor charge, which leaks at ff, 85 C.
      - can block wake after a long power-down
-     - Kept for the corners work; listed as ``case_leaked_wake`` on ``signoff/pending``.
-     - none yet
-     - Still open.
+     - The longest power-down is stated as 30 ms, the longest that the droop bench measured and the drooped wake confirmed. Only three charges are kept: the triangle's (SUM), the servo's filter and its integral; the hold, first-stage and VTRI nodes are clamped. At ff, 85 C they droop by 0.57, 1.5 and 0.01 mV a ms with the clock running (SUM 1.5 mV a ms with it held low); at tt they drift up by 0.2 mV a ms.
+     - ``benches/droop.sp`` (ff and tt, 30 ms) and ``benches/wake_droop.sp`` (ff), in ``records/retention.toml``
+     - Met for 30 ms: from the states of a 1, 10 and 30 ms power-down at ff (30 ms also with the clock held low) the wake takes 50.02 to 50.04 us against 250 us, as from a 100 us power-down. Longer power-downs are not measured; from the rates, the triangle charge would lose a tenth of its value in about 60 ms.
    * - R19
      - A window shorter than the gate path was strobed and counted as seen although its switch never opened.
      - can block wake

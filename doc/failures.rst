@@ -105,10 +105,31 @@ Each entry gives what failed, its cause and the fix.
      - None within the run-time budget: reltol 1e-4 costs 1.9 times and a 5 ns step about twice again. The same 40 us at the same 10 ns step, with the bench's elements in another order (the shared bench harness), moved the edges by up to 6.8 ns as well, so the edge times carry that much solver noise at reltol 1e-3. The lock phase is checked at 5 ns and reltol 1e-4 by the ``lockfine`` record instead, and the edge figure stays on ``signoff/pending`` (``halfstep_edges``).
    * - From the mid code the 250 us lock bench still swung near its end (code 71 to 143 over the last 8 cycles, a limit cycle of 36 LSB), although its mean phase was 90.9 deg.
      - The gear climbs to x16 over 38 codes before the tank, which answers about two cycles late, reports the crossing: the code overshot to 47, and each reversal lowers the gear one step only.
-     - The lock bench runs 360 us, so that its last 8 cycles come after the code settles; the gear parameters are left for the corners work, which retunes them from the step bench's code trace.
+     - The lock bench runs 360 us, so that its last 8 cycles come after the code settles; the gear is retuned in the entry below.
    * - The whole-circuit benches print a hold-to-closure lead of 1.2 to 9.9 ns, against 3.4 to 4.6 ns in the sampler bench.
      - The whole-circuit figure times the gate crossing VMID +/- 1 V on a 10 ns grid, not the switch's conduction, and the edges there are resolved only to the half-step figure above.
      - The lead is taken from the sampler bench, which probes each switch's conduction and agrees at a 10 ps step; the whole-circuit figure is printed for reference.
    * - The fine sampler bench at ff read a hold-to-conduction lead of -2.1 ns in one of 29 NMOS windows (failed_events 1).
      - The conduction probe is a switch finger held at 50 mV by a source; its current rings between -4 and +4 times its threshold at the 10 ns steps ahead of each fine stretch, and the saved waveform of that window shows the hold 3.3 ns before the gate leaves 0 V.
      - Kept as a listed miss of that record; the probe is to be read by its channel current, free of the ringing, when the sampler benches run at the crossed corners.
+   * - The step bench relocked in 267.8 us at ss (220.5 at tt), over the 250 us that leaves margin under the 300 us row. From 152 (tt) the code crept for 100 us, then crossed to the floor at 16 LSB a count and came back in reversals of one gear step each.
+     - At a gear ceiling of x16 the code moves 64 LSB in the tank's answer time. A model of the step trace (tank envelope lag of 1.5 drive cycles and 3 half-cycles of delay, which reproduces the code trace after the first reversal) needs, at every corner's span, a lower ceiling and a rise that waits for a long run but then climbs at once.
+     - The benches set GAIN to 6 (x8), and ``ttune_integrator`` takes RUN_RISE 16, RISE_EVERY 1 and BACK_STEPS 4. The model settles the three corners' spans in 17 to 25 cycles against 29 to 32, and the step bench relocks in 165, 173 and 158 us (ss, tt, ff) with a limit cycle of 0 to 1 LSB (first attempt met).
+   * - DR came 24.7 ns after the NMOS window centre at ss in the step bench (limit 18 ns), 1.1 ns at ff.
+     - The drive path's matched delay is an RC ramp of res_high_po into a MIM, which follows the resistor and capacitor corners (slow at ss, fast at ff) more than the slice and gate path do.
+     - First attempt: R1 and R2 of ``lsdrv`` cut to 77 and 73 um, which put DR within -13 and +11 ns of both centres with the schematic slices. The drawn slice core then doubled the slice delay (next entry) and moved the windows 12 to 20 ns later, so the second attempt sets 107 and 106 um: DR within -16.0 and +15.4 ns of the window centres at every corner (step bench with the extracted core).
+   * - With the shorter drive delay (77 and 73 um), DR pulsed back for 3 to 5 ns at 6 of 96 edges of the ff step run, and each pulse made a half-length drive cycle in the phase figure (relock read 275.6 us).
+     - Not found. The drive level shifter and class-D stage alone into the tank at ff showed no such pulse at a 10 ns step with the whole circuit's options (400 us) or at 10 ps (2 us), and the 107 and 106 um runs show none at any corner.
+     - The final trim is longer than the first landing's, and the phase figure shows any half-length cycle as a phase near -90 deg.
+   * - The drawn slice core delays its comparators 28 to 38 ns against 16 to 18 ns on the schematic.
+     - The common-centroid input row spans the cell, so each first-stage drain (a 60 kohm node) carries about 40 fF of wiring.
+     - The drive path is trimmed to the drawn core (entry above), and the analog configuration holds the core's delay to 45 ns (row core_delay).
+   * - The bias bench read a start-up of 14.4 (tt) and 16.6 us (ff) against 0.3 to 1.0 us before, and 1000 us at ss and 1.98 V.
+     - Trapezoidal integration rang point to point in the currents read through the bench's zero-volt sources, by up to 8%, so the last entry into 5% came late or never.
+     - The bench integrates with gear, as the op-amp and servo benches do: 0.31 us at tt, 0.25 to 0.37 us at the other corners.
+   * - The output-stage bench stopped at every corner with "Too few parameters for subcircuit type sample".
+     - The sample cell gained ports with the hold and OPEN outputs, and the bench kept the old list; it is outside CI, so nothing ran it.
+     - The bench leaves the sample cell out, which the sampler bench covers, and runs at every crossed corner.
+   * - No slip of the drawn core that LVS passes moved a figure enough to be caught by a bench: a load half 1% short moved the trip by 0.4 mV, a dummy with all three terminals on D1N slowed one comparator by 2 to 2.5 ns, and a dummy gate on D1N (8 ns) is refused by LVS.
+     - With capacitance-only extraction and LVS sizes to 1%, only a length or a capacitance can change, and the trip bench's rising and falling mean cancels timing.
+     - The planted fault is a load half drawn 36 um long in place of 63, which the trip bench catches at every corner (11.5 to 14.6 mV against 1 mV), and which LVS flags as well.

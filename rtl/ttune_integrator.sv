@@ -3,9 +3,9 @@
 `timescale 1ns/1ns
 
 module ttune_integrator #(
-  parameter int RUN_RISE   = 12,  // same-direction counts before the first gear rise
-  parameter int RISE_EVERY = 4,   // counts between further rises while the run lasts
-  parameter int BACK_STEPS = 3    // overshoot stepped back at a reversal, in steps of the old gear
+  parameter int RUN_RISE   = 16,  // same-direction counts before the first gear rise
+  parameter int RISE_EVERY = 1,   // counts between further rises while the run lasts
+  parameter int BACK_STEPS = 4    // overshoot stepped back at a reversal, in steps of the old gear
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -23,11 +23,10 @@ xdac VDDA VSS BIAS_EN vrefm vhalf vtunep vtunen
 + PCOL15 PCOL14 PCOL13 PCOL12 PCOL11 PCOL10 PCOL9 PCOL8 PCOL7 PCOL6 PCOL5 PCOL4 PCOL3 PCOL2 PCOL1 PCOL0
 + NROW15 NROW14 NROW13 NROW12 NROW11 NROW10 NROW9 NROW8 NROW7 NROW6 NROW5 NROW4 NROW3 NROW2 NROW1 NROW0
 + NCOL15 NCOL14 NCOL13 NCOL12 NCOL11 NCOL10 NCOL9 NCOL8 NCOL7 NCOL6 NCOL5 NCOL4 NCOL3 NCOL2 NCOL1 NCOL0
-+ dac
++ nc0 pc0 dac
 
 * slices
-xslicen VDDA VSS vtri vtunep WINN isnk1 BIAS_EN slice
-xslicep VDDA VSS vtunen vtri WINP isnk2 BIAS_EN slice
+xslicecore VDDA VSS vtri vtunep vtunen vrefm nc0 pc0 WINN WINP isnk1 isnk2 BIAS_EN slicecore
 
 * switch gate paths
 xlsgaten VDDA VGATE VSS WINN RUN gaten_open gaten_shut lsgate

@@ -61,15 +61,15 @@ C {lab_pin.sym} 820 -100 0 0 {name=l30 lab=GATED_B}
 C {lab_pin.sym} 860 -70 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 860 -100 0 0 {name=l32 lab=VSS}
 T {W/L 1/0.15: resets C1 within 2 ns} 900 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 100 0 0 {name=R1 W=0.5 L=101 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 100 0 0 {name=R1 W=0.5 L=107 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 70 0 0 {name=l33 lab=CHARGE_RISE}
 C {lab_pin.sym} 840 130 0 0 {name=l34 lab=RAMP_RISE}
 C {lab_pin.sym} 820 100 0 0 {name=l35 lab=VSS}
-T {W/L 0.5/101: 65 kohm, DR rise on the NMOS window centre} 900 90 0 0 0.2 0.2 {}
+T {W/L 0.5/107: 69 kohm, DR rise on the NMOS window centre behind the drawn slice core} 900 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 300 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 270 0 0 {name=l36 lab=RAMP_RISE}
 C {lab_pin.sym} 840 330 0 0 {name=l37 lab=VSS}
-T {MIM 25 x 25: RC 88 ns, 49 ns to the trip point} 900 290 0 0 0.2 0.2 {}
+T {MIM 25 x 25: RC 93 ns, 52 ns to the trip point} 900 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=MP4 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 -330 0 0 {name=l38 lab=VDDA}
@@ -98,15 +98,15 @@ C {lab_pin.sym} 1660 -100 0 0 {name=l51 lab=GATED}
 C {lab_pin.sym} 1700 -70 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 1700 -100 0 0 {name=l53 lab=VSS}
 T {W/L 1/0.15: resets C2 within 2 ns} 1740 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 100 0 0 {name=R2 W=0.5 L=89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 100 0 0 {name=R2 W=0.5 L=106 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 70 0 0 {name=l54 lab=CHARGE_FALL}
 C {lab_pin.sym} 1680 130 0 0 {name=l55 lab=RAMP_FALL}
 C {lab_pin.sym} 1660 100 0 0 {name=l56 lab=VSS}
-T {W/L 0.5/89: 57 kohm, DR fall on the PMOS window centre} 1740 90 0 0 0.2 0.2 {}
+T {W/L 0.5/106: 68 kohm, DR fall on the PMOS window centre behind the drawn slice core} 1740 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 300 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 270 0 0 {name=l57 lab=RAMP_FALL}
 C {lab_pin.sym} 1680 330 0 0 {name=l58 lab=VSS}
-T {MIM 25 x 25: RC 77 ns, 43 ns to the trip point} 1740 290 0 0 0.2 0.2 {}
+T {MIM 25 x 25: RC 92 ns, 51 ns to the trip point} 1740 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=MP6 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 -330 0 0 {name=l59 lab=VDDA}
@@ -275,3 +275,10 @@ C {lab_pin.sym} 1800 1060 0 0 {name=l152 lab=VSS}
 C {capa.sym} 1950 1030 0 0 {name=CW16 value=5f}
 C {lab_pin.sym} 1950 1000 0 0 {name=l153 lab=OUT}
 C {lab_pin.sym} 1950 1060 0 0 {name=l154 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3360 500 0 0 {name=MPK W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3380 470 0 0 {name=l201 lab=VDRV}
+C {lab_pin.sym} 3340 500 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 3380 530 0 0 {name=l203 lab=NODE_A}
+C {lab_pin.sym} 3380 500 0 0 {name=l204 lab=VDRV}
+T {W/L 0.42/8: about 1.5 uA keeper; the latch powers up with DR low while VDDA is still below the latch's threshold} 3420 460 0 0 0.2 0.2 {}

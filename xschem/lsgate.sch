@@ -133,3 +133,10 @@ C {lab_pin.sym} 450 1060 0 0 {name=l68 lab=VSS}
 C {capa.sym} 600 1030 0 0 {name=CW7 value=5f}
 C {lab_pin.sym} 600 1000 0 0 {name=l69 lab=OUTB}
 C {lab_pin.sym} 600 1060 0 0 {name=l70 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 400 0 0 {name=MPK W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 370 0 0 {name=l71 lab=VGATE}
+C {lab_pin.sym} 820 400 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 860 430 0 0 {name=l73 lab=NODE_A}
+C {lab_pin.sym} 860 400 0 0 {name=l74 lab=VGATE}
+T {W/L 0.42/20: about 2 uA keeper; the latch powers up with the window shut while VDDA is still below the NAND's threshold} 900 360 0 0 0.2 0.2 {}

@@ -25,7 +25,7 @@ vddd vddd 0 {vdd}
 vdrv vdrv 0 {vdrv}
 vgate vgate 0 {vgate}
 
-* control pins: reset released, gear ceiling x16, code0 on CODE_IN for the preloaded logic
+* control pins: reset released, gear ceiling x8 (GAIN 6), code0 on CODE_IN for the preloaded logic
 vrst rst_n 0 {vdd}
 vgain gain 0 {vdd}
 vlow low 0 0
@@ -38,7 +38,7 @@ vci2 ci2 0 {vdd*(floor(code0/4)-2*floor(code0/8))}
 vci1 ci1 0 {vdd*(floor(code0/2)-2*floor(code0/4))}
 vci0 ci0 0 {vdd*(code0-2*floor(code0/2))}
 
-xdut clk en rst_n gain gain gain low ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0
+xdut clk en rst_n gain gain low low ci7 ci6 ci5 ci4 ci3 ci2 ci1 ci0
 + code7 code6 code5 code4 code3 code2 code1 code0
 + dr swn swp vmid vdda vddd vdrv vgate 0 ttune_top
 xtank dr vc t swn swp vmid tank i0={-ipeak} vc0={vdrv/2}

@@ -37,6 +37,8 @@ pin ipin -800 -2860 PROW\[15:0\]
 pin ipin -800 -2840 PCOL\[15:0\]
 pin ipin -800 -2820 NROW\[15:0\]
 pin ipin -800 -2800 NCOL\[15:0\]
+pin iopin -800 -2780 NC0
+pin iopin -800 -2760 PC0
 
 # power-down switch at the foot of the string
 mos nfet_01v8 MEN 4 0.15 2 -400 -2400 SB EN VSS VSS {W/L 4/0.15: about 0.15 k on, counted in the foot}
@@ -59,9 +61,7 @@ for {set r $segments} {$r > 0} {incr r -1} {
     incr x 160
 }
 
-# offset of 37 LSB on each side of VREFM
-res RNG $segment_w $gap_l 0 -2000 VREFM NC0 "$segment_w/$gap_l: 37 LSB, the offset g, drawn like the segments to track them"
-res RPG $segment_w $gap_l 160 -2000 PC0 VREFM
+# The offset g on each side of VREFM (gap_l long, 37 LSB) is drawn in the slice core.
 
 # P coarse string, code 0 at the bottom next to VREFM
 set x 0

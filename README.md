@@ -19,12 +19,12 @@ sections 3.1.2, 3.2 and 5.3.
              CLK ──┬──────────────► lsdrv ─► classd ─► DR ──[ coil 1 mH ]── V_C
                    │            (matched delay)                             │
                    ▼                                                      C_FIX
-        tri + opamp + servo ─► VTRI ─┬─► slice (N) ─► WINN ─► lsgate ─► gatedrv ─► swn ─┐ │
-         (0.2 VDDA mean)             │                                       │          SWN─C_N─┐
-                                     └─► slice (P) ─► WINP ─► lsgate ─► gatedrv ─► swp ─┐        T
-            dac ─► VTUNEP, VTUNEN ─────────┘                                 │          SWP─C_P─┘
-                                                                             │   (switches to VMID)
-          first stage and gate of each driver ─► sample ─► hold, reset ──────┘
+        tri + opamp + servo ─► VTRI ─┬─► slicecore N ─► WINN ─► lsgate ─► gatedrv ─► swn ─┐ │
+         (0.2 VDDA mean)             │                                      │           SWN─C_N─┐
+                                     └─► slicecore P ─► WINP ─► lsgate ─► gatedrv ─► swp ─┐        T
+            dac ─► VTUNEP, VTUNEN ─────────┘  (drawn, with the             │           SWP─C_P─┘
+                                              string's offset g)            │   (switches to VMID)
+          first stage and gate of each driver ─► sample ─► hold, reset ─────┘
                                                    │  OPENN/P, HELDN/P
      SWN, SWP ─► divider (k = 2/7, own reset       ▼
                  reference) ─► strongarm ─► SIGN, DONE ─► ttune_logic ─► RELN/P, STROBE
@@ -154,11 +154,44 @@ selects and a settled start; the review of the first landing measured the 10 ns 
 1540 s (26 minutes) in its last run. Its runs add up to 10874 s of CPU time, so on 2 cores CI
 takes about 91 minutes.
 
+## Slice core layout
+
+![slice core](doc/slicecore.png)
+
+The two slice comparators and the string's offset resistors are drawn as one common-centroid
+core, `slicecore`, by `layout/slicecore.tcl` (Magic, about 2 s; `make layout`). The core is
+121.5 x 144.3 um. The whole-circuit and offset benches simulate its extraction (capacitance only,
+872 fF of wiring), so its schematic carries no estimated wire loads.
+
+| Group | Placement |
+|---|---|
+| input pairs M1, M2 (N and P) | one row of halves, M1N M2N M1P M2P / M2P M1P M2N M1N, same orientation, a dummy at each end |
+| loads R1, R2 (N and P) | 63 um halves in series, in the same order, sharing the pairs' centroid |
+| offset resistors RNG, RPG | two halves each, RNG RPG RPG RNG, VREFM taken between them |
+| second stages M3/M4, M5/M6 | side by side in the same orientation; RX and RY folded beside each comparator |
+
+The core's boundary in the string lies at NC0 and PC0, the first coarse taps on each side of VREFM.
+RNG and RPG set the offset g on each side of VREFM, so their mismatch, like the pairs' offsets,
+makes the two windows unequal: they are matched with the comparators. The coarse and fine strings
+and their selectors stay in the DAC, where their errors are DAC steps that the loop integrates.
+
+`signoff/slicecore.toml` signs the core off as a drawn block (DRC in KLayout and Magic, LVS in
+netgen, extraction) with two rows on the core alone from `benches/core_trip.sp`:
+
+| Row | Limit | Result (extracted) |
+|---|---|---|
+| core_trip | -1 to 1 mV | 0.078 (tt), 0.159 (ss), 0.146 mV (ff) |
+| core_delay | at most 45 ns | 34.7 (tt), 33.7 (ss), 38.2 ns (ff) |
+
+Its planted fault draws one load half 36 um long in place of 63 um
+(`tests/faults/slicecore_short_load.patch`); the trip bench reads 11.5 to 14.6 mV at the three
+corners, and LVS flags the merged length too.
+
 ## Requirements
 
 You need, on PATH: `ngspice` (45, with d_cosim and Icarus support), `xschem`, Icarus Verilog
-(`iverilog`, `vvp`), `tclsh`, `make`, and the sign-off command `signoff`, with the sky130A kit in
-`$PDK_ROOT` (default /opt/pdk). `signoff` is the project's sign-off: its last line is the verdict,
+(`iverilog`, `vvp`), `magic`, `tclsh`, `make`, and the sign-off command `signoff`, with the sky130A
+kit in `$PDK_ROOT` (default /opt/pdk). `klayout` redraws the layout picture (`make png`) only. `signoff` is the project's sign-off: its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 `signoff/pending`.
 
@@ -173,19 +206,32 @@ pending list); `.ci/run` calls this:
 
     make test
 
-Runs that are too long for CI are recorded with `make records` (clock stop at tt), `make mismatch`
-(sampler offset), `make halfstep` (edges at half the step) and `make start` (settled start), and the
-others of the records table with `signoff sim records/records.toml BENCH --corner C`.
+Runs that are too long for CI are recorded with these targets, and the others of the records
+table with `signoff sim records/records.toml BENCH --corner C`:
+
+| Target | Runs |
+|---|---|
+| `make -j4 records` | clock stop, cold start (charge at ss, lock at tt) and a drive outside the tuning range, at tt |
+| `make stepmismatch` | the step bench at tt with 5 fixed-seed mismatch samples |
+| `make mismatch` | sampler offset, 30 samples at tt |
+| `make dacmismatch` | the DAC bench at tt with 10 samples |
+| `make halfstep` | window, strobe and DR edges at half the step |
+| `make start` | settled start of the whole-circuit benches |
+
+The crossed corners of the block benches are in `records/crossed.toml`, and the power-down droop
+and the wake from a drooped state in `records/retention.toml`.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, one block a file, netlisted into build/netlist by `make` |
+| layout/ | the slice core's layout script (Magic) and its picture script (KLayout) |
 | spice/ | ttune_core.spice (analog blocks) and ttune_top.spice (with the logic through d_cosim) |
 | rtl/ | ttune_integrator, ttune_sequencer and ttune_logic in SystemVerilog |
 | benches/ | ngspice decks; benches/rtl holds the preloaded logic wrapper of the long benches |
 | tools/ | tank phase, timing, edges, offset spread, settled start and run time (Tcl), with tests in tests/ |
 | records/ | benches recorded outside CI |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review, design failures |
+| signoff/ | configurations (models for the whole IP, analog for the slice core), the locked limits and the pending list |
+| tests/faults/ | planted faults, each a patch whose first lines say it is a deliberate test bug |
+| doc/ | design review, design failures, the slice core picture |
