@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R8). A second
 reading of the plan found four more cases (C1 to C4). Each finding is listed with its failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and its result now.
-Every figure is from the schematic and names the run that made it: "signoff run" is
+Every figure names the run that made it and is from the schematic, with the slice core from its extracted layout once it was drawn (K1 onwards, and the rows updated with them): "signoff run" is
 ``signoff run signoff/tapcoiltune.toml`` at tt, ss and ff, and "CI run" is that run in the last
 clean-clone CI.
 
@@ -23,7 +23,7 @@ clean-clone CI.
      - blocks phase, relock and wake
      - The gear starts at x1/8 after wake and LOAD, rises only after 16 same-direction counts and then on every count of the run, falls one step at a reversal and steps back 4 steps of the old gear (``ttune_integrator`` parameters), under a ceiling of x8 (GAIN 6) in the benches. The first landing's 12, 4 and 3 under x16 crossed to the floor and relocked in 268 us at ss (doc/failures.rst).
      - step bench (phase, relock, limit cycle), wake bench, step bench with 5 mismatch samples
-     - The step bench relocks in 173 (tt), 165 (ss) and 158 us (ff) with a limit cycle of 0 to 1 LSB (signoff sim, extracted core; the CI run repeats them). With 5 mismatch samples at tt it relocks in 142 to 173 us (``make stepmismatch``).
+     - The step bench relocks in 173.3 (tt), 165.4 (ss) and 157.5 us (ff) with a limit cycle of 0 to 0.5 LSB, and the lock bench settles at code 90 from the mid code (CI run). With 5 mismatch samples at tt it relocks in 142 to 173 us (``make stepmismatch``).
    * - R2
      - pfet_01v8 input pairs have no headroom at ss, 1.62 V, -40 C, below every slice level.
      - blocks at ss
@@ -45,9 +45,9 @@ clean-clone CI.
    * - R5
      - VMID needs seconds through its divider at first power-up, and the PMOS switch cannot close with VMID near 0 V.
      - blocks first power-up
-     - A VMID charger runs during the first wake after RST_N, with the drive held for 2^13 CLK cycles.
-     - cold-start run with VMID from 0 V
-     - Not run. The charger is in the vmid cell; the cold-start run is still to be written.
+     - A VMID charger runs during the first wake after RST_N, with the drive held for 2^13 CLK cycles; keepers set the power-up state of the gate and drive shifters (K3).
+     - ``make records``: coldcharge (ss: rails ramped together in 10 us, VMID from 0 V, the first 2 ms of the charge) and coldlock (tt: VMID where the charge leaves it, a 4-cycle charge in a build of the logic, the release and the lock from the reset code); the output-stage bench charges VMID alone (crossed)
+     - Met: during the ramp and the charge T, SWN and SWP stay between -1.2 mV and 0.70 V with the drive held, and VMID rises with a 9 ms time constant (26.7 to 38.4 ms to 2% in the output-stage bench, within the 65 ms charge). After the release the loop locks from code 128 to 91 with the tank starting at rest, within 2.5 deg from 286 us after the reset, with the nodes between 1.16 V and VGATE + 0.06 V. The whole 65 ms in one whole-circuit run was not made: it would take hours.
    * - R6
      - A wake at one edge loses integrator current while the bias starts, and the triangle mean moves by up to half its amplitude.
      - costs margin, can fail wake
@@ -145,7 +145,7 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
      - costs margin
      - The drive's matched delay in ``lsdrv`` is trimmed to the window centres of the drawn slice core: 69 kohm (L = 107 um) for the rise, 68 kohm (L = 106 um) for the fall. Its RC follows the resistor and capacitor corners, so DR moves 31 ns from ss to ff against the windows, and the trim centres that spread.
      - step bench: DR against the window centres at the switch gates, row dr_offset (at most 18 ns either way)
-     - Met at every corner: DR comes 15.4 and 4.7 ns (ss), -3.6 and -5.9 ns (tt) and -16.0 and -15.5 ns (ff) after the NMOS and PMOS window centres (signoff sim, extracted core). The earlier trims are in doc/failures.rst.
+     - Met at every corner: DR comes 14.0 and 4.6 ns (ss), -6.8 and -7.6 ns (tt) and -14.5 and -17.0 ns (ff) after the NMOS and PMOS window centres in the step bench, and within -14.3 to 15.1 ns in the wake bench (CI run). The earlier trims are in doc/failures.rst.
    * - R15
      - The StrongARM's offset reaches the switch node multiplied by 1/k; the whole-circuit benches carry no mismatch.
      - costs margin
@@ -191,6 +191,73 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
    * - S2
      - The DAC had no mismatch run.
      - minor
-     - None needed: in a 10-seed mismatch run of ``benches/dac.sp`` at tt made during the review (not recorded), the two taps stayed monotonic and differed from their mirror by at most 0.78 LSB.
-     - none recorded
-     - Open as a record; the corners work adds the recorded run.
+     - None needed.
+     - ``make dacmismatch`` (the DAC bench at tt, 10 fixed-seed samples, with the drawn core as its load)
+     - Met: both taps are monotonic in every sample, with INL at most 0.37 (P) and 0.43 LSB (N), DNL at most 0.12 LSB, and the offset g at 38.1 to 38.7 LSB.
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - K1
+     - The drawn slice core delays its comparators 28 to 38 ns against 16 to 18 ns on the schematic (about 40 fF on each first-stage drain, a 60 kohm node), which moves the windows 12 to 20 ns later than DR.
+     - costs margin
+     - The drive path's matched delay is trimmed to the drawn core (R14), and the core's delay is a row of its own configuration.
+     - step bench (dr_offset row); ``signoff/slicecore.toml`` row core_delay (at most 45 ns)
+     - DR within -17.0 to +14.0 ns of the window centres at every corner (CI run); core delay 34.7 (tt), 33.7 (ss) and 38.2 ns (ff), extracted.
+   * - K2
+     - With the first drive trim (77 and 73 um) DR pulsed back for 3 to 5 ns at 6 of 96 edges of the ff step run, which read as half-length drive cycles.
+     - can corrupt relock
+     - Not found: the drive path alone into the tank shows no pulse at 10 ns or 10 ps. The final trim shows none at any corner.
+     - step bench, the phase figure per cycle
+     - No short DR cycle in the final step runs.
+   * - K3
+     - At a cold start with the rails ramped together in 10 us, the gate and drive level shifters powered up in either state while VDDA was below their input thresholds: DR rose with VDRV and dropped, both switches opened, and T, SWN and SWP rang to -0.64 V at ss.
+     - blocks first power-up (node rows)
+     - A 2 uA keeper (pfet_g5v0d10v5, W/L 0.42/20) holds each gate shifter's latch with its window shut, and a 1.5 uA keeper (pfet_01v8_hvt, 0.42/8) holds the drive shifter's latch with DR low, until VDDA takes over. Neither draws current in power-down.
+     - ``benches/coldcharge.sp`` (records, ss)
+     - See R5.
+   * - K4
+     - In the cold-start bench the code dropped from 128 to 0 in one step when counting began, and rested at 15.
+     - bench only
+     - The co-simulation's first 0 on RST_N comes with no edge, and the capture toggles reset only on an edge, so they stayed unknown; in silicon the asynchronous reset acts on the level. The bench drops RST_N once after time zero.
+     - ``benches/lib/cold.spice``
+     - The logic's own reset test (the model's work) must show no unknown output from a reset held from time zero.
+   * - K5
+     - The bias bench read a start-up of 14.4 (tt) and 16.6 us (ff), and 1000 us at ss and 1.98 V (crossed).
+     - bench only
+     - Trapezoidal ringing in the currents read through the bench's sensing sources; the bench integrates with gear.
+     - bias bench, CI run and crossed
+     - 0.31 us at tt, 0.25 to 0.37 us at the crossed and locked corners.
+   * - K6
+     - The output-stage bench stopped at every corner: it still used the sample cell's former ports.
+     - bench only
+     - The bench leaves the sample cell out, which the sampler bench covers.
+     - ``benches/outstage.sp`` (crossed)
+     - Runs at every crossed corner: gate path 6.9 to 12.1 ns, switch 5.7 to 11.0 ohm, VMID charged in 26.7 to 38.4 ms.
+   * - K7
+     - At 120 kHz, below the tuning range, the code rests at 93 with the phase at 73.2 deg instead of climbing to the top of its range; both windows keep opening and their decisions balance.
+     - minor (outside the range)
+     - Not found yet. At 132 kHz the code saturates at 0, no node passes its limits, and back at 125 kHz the loop relocks in 64 us.
+     - ``benches/outrange.sp`` (records, tt)
+     - Listed on ``signoff/pending`` as ``outrange_low``.
+   * - K8
+     - With 5 mismatch samples at tt the triangle mean sits -28.6 to +28.5 mV from VREFM over the last 8 cycles of the step bench (0.04 to 0.14 mV without mismatch).
+     - costs margin
+     - Not found yet: the servo amplifier's offset, or its settling from the nominal settled start, which carries no mismatch. The phase holds 89.82 to 90.07 deg.
+     - ``make stepmismatch``
+     - Listed on ``signoff/pending`` as ``tri_mean_mismatch``.
+   * - K9
+     - No slip of the drawn core that LVS passes moves a figure enough for a bench to catch: a load half 1% short moves the trip by 0.4 mV, a dummy strapped whole to D1N slows one comparator by 2 to 2.5 ns, and a dummy gate on D1N (8 ns) is refused by LVS.
+     - the planted layout fault
+     - The fault draws a load half 36 um long in place of 63, which the trip bench catches (LVS flags it too).
+     - ``signoff/slicecore.toml`` faults
+     - Caught at every corner: 11.5 to 14.6 mV against the 1 mV row.
+   * - K10
+     - Crossed corners: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V (both with the gate rail at 4.5 and 5.5 V), ss transistors with low passives, ff with high ones, sf and fs.
+     - check
+     - None needed: no block stops working or misses a row there. The lowest margins are the servo's phase margin (49.9 deg at ss, 1.98 V) and the sampler's hold lead (2.85 ns at ss with low passives, still ahead of conduction); the drive delay is 69.1 ns at ff with high passives against 53.4 ns at tt.
+     - crossed: bias, opamp, servo, dac (two corners), slice_trip, sampler, outstage; 47 runs
+     - See the results table of the README.
+

@@ -117,7 +117,7 @@ Each entry gives what failed, its cause and the fix.
      - The benches set GAIN to 6 (x8), and ``ttune_integrator`` takes RUN_RISE 16, RISE_EVERY 1 and BACK_STEPS 4. The model settles the three corners' spans in 17 to 25 cycles against 29 to 32, and the step bench relocks in 165, 173 and 158 us (ss, tt, ff) with a limit cycle of 0 to 1 LSB (first attempt met).
    * - DR came 24.7 ns after the NMOS window centre at ss in the step bench (limit 18 ns), 1.1 ns at ff.
      - The drive path's matched delay is an RC ramp of res_high_po into a MIM, which follows the resistor and capacitor corners (slow at ss, fast at ff) more than the slice and gate path do.
-     - First attempt: R1 and R2 of ``lsdrv`` cut to 77 and 73 um, which put DR within -13 and +11 ns of both centres with the schematic slices. The drawn slice core then doubled the slice delay (next entry) and moved the windows 12 to 20 ns later, so the second attempt sets 107 and 106 um: DR within -16.0 and +15.4 ns of the window centres at every corner (step bench with the extracted core).
+     - First attempt: R1 and R2 of ``lsdrv`` cut to 77 and 73 um, which put DR within -13 and +11 ns of both centres with the schematic slices. The drawn slice core then doubled the slice delay (next entry) and moved the windows 12 to 20 ns later, so the second attempt sets 107 and 106 um: DR within -17.0 and +14.0 ns of the window centres at every corner (CI run, extracted core).
    * - With the shorter drive delay (77 and 73 um), DR pulsed back for 3 to 5 ns at 6 of 96 edges of the ff step run, and each pulse made a half-length drive cycle in the phase figure (relock read 275.6 us).
      - Not found. The drive level shifter and class-D stage alone into the tank at ff showed no such pulse at a 10 ns step with the whole circuit's options (400 us) or at 10 ps (2 us), and the 107 and 106 um runs show none at any corner.
      - The final trim is longer than the first landing's, and the phase figure shows any half-length cycle as a phase near -90 deg.
@@ -133,3 +133,10 @@ Each entry gives what failed, its cause and the fix.
    * - No slip of the drawn core that LVS passes moved a figure enough to be caught by a bench: a load half 1% short moved the trip by 0.4 mV, a dummy with all three terminals on D1N slowed one comparator by 2 to 2.5 ns, and a dummy gate on D1N (8 ns) is refused by LVS.
      - With capacitance-only extraction and LVS sizes to 1%, only a length or a capacitance can change, and the trip bench's rising and falling mean cancels timing.
      - The planted fault is a load half drawn 36 um long in place of 63, which the trip bench catches at every corner (11.5 to 14.6 mV against 1 mV), and which LVS flags as well.
+   * - At a cold start with the rails ramped together in 10 us, T, SWN and SWP rang to -0.64 V at ss (coldcharge record).
+     - Below VDDA's input thresholds nothing sets the latches of the gate and drive level shifters, which power up with VGATE and VDRV in either state: DR followed VDRV to 0.57 V and dropped once VDDA took over, which rang the tank, and both switches were open at that moment.
+     - A weak keeper on each latch (2 uA on the gate shifters, 1.5 uA on the drive shifter) sets the power-down state until VDDA rises: the nodes stay between -1.2 mV and 0.70 V.
+   * - In the cold-start lock bench the code fell from 128 to 0 in one step when counting began, then rested at 15 with the phase at 81.4 deg.
+     - RST_N started at 0, and the co-simulation's first value comes with no edge, so the capture toggles, which reset only on an edge in simulation, stayed unknown and made the count unknown.
+     - The bench drops RST_N once after time zero, which matches the level-sensitive reset of silicon.
+

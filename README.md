@@ -46,7 +46,7 @@ window counts only if its real gate opened (OPENN, OPENP).
 | CLK | in | core | drive clock, 123 to 127 kHz |
 | EN | in | core | 1 active, 0 power-down, taken at a CLK rising edge |
 | RST_N | in | core | logic reset, clears the code and the first-wake flag |
-| GAIN[2:0] | in | core | gear ceiling, x1/8 (0) to x16 (7) |
+| GAIN[2:0] | in | core | gear ceiling, x1/8 (0) to x16 (7); use 6 (x8) with the tank below |
 | LOAD, CODE_IN[7:0] | in | core | preload of the tuning code at a CLK rising edge |
 | CODE[7:0] | out | core | tuning code |
 | DR | out | drive | class-D output to the coil |
@@ -63,63 +63,71 @@ about 11 ohm, for 131 ohm and a Q of 6 in all. CLK must keep running for two cyc
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads, the logic in Icarus through d_cosim). The rows come from the CI run of
-`signoff run signoff/tapcoiltune.toml` at tt (1.8 V, 25 C), ss (1.62 V, -40 C, gate 4.5 V, drive
-1.98 V) and ff (1.98 V, 85 C, gate 5.5 V, drive 1.62 V). Nothing is extracted yet.
+The figures below come from the last CI run of `signoff run signoff/tapcoiltune.toml` at tt
+(1.8 V, 25 C), ss (1.62 V, -40 C, gate 4.5 V, drive 1.98 V) and ff (1.98 V, 85 C, gate 5.5 V, drive
+1.62 V). Every block is simulated from its schematic (kit devices with junction areas and estimated
+wire loads, the logic in Icarus through d_cosim) except the slice core, which is simulated from its
+extracted layout (capacitance only); the Source column says which.
 
-| Row | Limit | Result | Bench, corner | Status |
-|---|---|---|---|---|
-| lock_phase_typ | 87.5 to 92.5 deg | 89.19 deg | lock, tt | met |
-| phase | 87.5 to 92.5 deg | 89.42 (tt), 88.83 (ss), 89.40 (ff) deg | step | met |
-| phase_stretch | 89 to 91 deg (stretch) | 88.83 to 89.42 deg | step, tt ss ff | printed: out at ss |
-| relock | at most 300 us | 220.5 (tt), 267.8 (ss), 196.9 (ff) us | step | met |
-| node_low | at least -0.3 V | 0.47 V | step, worst at ss | met |
-| node_high | at most 0.3 V | -0.49 V | step, worst at ss | met |
-| core_current | at most 400 uA | 157.9 uA | step, tt | met |
-| offset_n | sigma at most 2.5 mV | 1.72 mV | offset, tt, 30 samples | met |
-| offset_p | sigma at most 2.5 mV | 1.31 mV | offset, tt, 30 samples | met |
-| pd_current | at most 2 uA | 0.68 to 0.97 uA | wake, tt ss ff | met |
-| wake | at most 250 us | 50.04 to 50.07 us | wake, tt ss ff | met |
-| opamp_phase_margin | at least 45 deg | 66.2 to 78.5 deg | opamp, tt ss ff | met |
-| servo_phase_margin | at least 45 deg | 51.1 to 51.6 deg | servo, tt ss ff | met |
-| bias_startup | at most 20 us | 0.45 (ss), 14.4 (tt), 16.6 (ff) us | bias | met |
-| servo_startup | at most 500 us | 157 to 248 us | servo, tt ss ff | met |
-| model_code, logic_bench, logic_reset, flow_violations, four slack rows | | not built yet | | pending |
+| Row | Limit | Result | Bench, corner | Source | Status |
+|---|---|---|---|---|---|
+| lock_phase_typ | 87.5 to 92.5 deg | 89.81 deg | lock, tt | schematic, extracted core | met |
+| phase | 87.5 to 92.5 deg | 89.99 (tt), 89.16 (ss), 90.20 (ff) deg | step | schematic, extracted core | met |
+| phase_stretch | 89 to 91 deg (stretch) | 89.16 to 90.20 deg | step, tt ss ff | schematic, extracted core | printed: met |
+| relock | at most 300 us | 173.3 (tt), 165.4 (ss), 157.5 (ff) us | step | schematic, extracted core | met |
+| node_low | at least -0.3 V | 0.49 V | step, worst at ss | schematic, extracted core | met |
+| node_high | at most 0.3 V | -0.50 V | step, worst at ss | schematic, extracted core | met |
+| core_current | at most 400 uA | 157.8 uA | step, tt | schematic, extracted core | met |
+| offset_n | sigma at most 2.5 mV | 1.25 mV | offset, tt, 30 samples | extracted core, schematic DAC | met |
+| offset_p | sigma at most 2.5 mV | 1.32 mV | offset, tt, 30 samples | extracted core, schematic DAC | met |
+| pd_current | at most 2 uA | 0.68 to 0.97 uA | wake, tt ss ff | schematic, extracted core | met |
+| wake | at most 250 us | 50.04 to 50.08 us | wake, tt ss ff | schematic, extracted core | met |
+| opamp_phase_margin | at least 45 deg | 66.2 to 78.5 deg | opamp, tt ss ff | schematic | met |
+| servo_phase_margin | at least 45 deg | 51.1 to 51.6 deg | servo, tt ss ff | schematic | met |
+| bias_startup | at most 20 us | 0.26 to 0.37 us | bias, tt ss ff | schematic | met |
+| servo_startup | at most 500 us | 157 to 248 us | servo, tt ss ff | schematic | met |
+| model_code, logic_bench, logic_reset, flow_violations, four slack rows | | not built yet | | | pending |
 
-Currents in the step bench at tt: gate rail 8.9 uA, drive rail 2.73 mA. The core figure holds the
+The project adds these rows on the step bench's timing at every corner (own rows, same run):
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| window_skew | -18 to 18 ns | 3.4 (tt), 4.7 (ss), 4.8 (ff) ns | met |
+| dr_offset | -18 to 18 ns | -7.6 (tt), 14.0 (ss), -17.0 (ff) ns | met |
+| reset_ripple | at most 2 mV | 0.72 to 1.17 mV | met |
+| tri_mean | -2 to 2 mV | -0.01 to 0.09 mV | met |
+| windows per cycle, each switch | exactly 1 | 1 at every corner | met |
+
+Currents in the step bench at tt: gate rail 12.4 uA, drive rail 2.73 mA. The core figure holds the
 analog blocks and the standard-cell buffers of the logic; the logic itself runs in Icarus and draws
-nothing in these runs. The bias start-up at tt and ff is close to its limit: the bias bench loads
-the reference with the op-amp, servo and clock-loss cells, and the current delivered enters its
-final 5% late.
+nothing in these runs.
 
 The phase is the fundamental of V_DR against that of V_C, one drive cycle at a time, and the row
 figure is its mean over the last 8 cycles (`tools/tankphase.tcl`). The fundamental is used rather
 than a crossing because V_C carries the bank's switching steps. The whole-circuit benches run at a
 10 ns maximum step from a settled start: an operating point with the triangle, op-amp and servo
 states of `benches/lib/start.spice` and the tank rung up; the step and wake benches preload the
-code locked at their corner.
+code locked at their corner. The benches set GAIN to 6 (x8), the ceiling for this tank.
 
 Timing over the last 8 cycles of each whole-circuit bench (`tools/timing.tcl`, same run):
 
-| Bench, corner | Triangle mean error | Window skew | DR after the N / P window centre | Reset step VTRI / VHALF | Windows per cycle | Limit cycle |
+| Bench, corner | Triangle mean error | Window skew | DR after the N / P window centre | Reset step VTRI | Windows per cycle | Limit cycle |
 |---|---|---|---|---|---|---|
-| lock, tt | 0.02 mV | -1.1 ns | 5.0 / 0.6 ns | 0.81 / 0.017 mV | 1 | 6.5 LSB |
-| step, tt | 0.04 mV | 0.1 ns | 8.6 / 3.3 ns | 1.18 / 0.021 mV | 1 | 6 LSB |
-| step, ss | -0.04 mV | -0.6 ns | 24.7 / 18.5 ns | 0.67 / 0.009 mV | 1 | 8 LSB |
-| step, ff | 0.14 mV | -1.4 ns | 1.1 / -4.7 ns | 1.43 / 0.025 mV | 1 | 0.5 LSB |
-| wake, tt | 0.02 mV | 1.4 ns | 5.8 / -0.2 ns | 1.05 / 0.014 mV | 1 | 0 LSB |
-| wake, ss | -0.05 mV | -0.4 ns | 20.2 / 17.0 ns | 1.08 / 0.017 mV | 1 | 0.5 LSB |
-| wake, ff | 0.03 mV | -3.4 ns | -3.2 / -4.0 ns | 1.26 / 0.016 mV | 1 | 0.5 LSB |
+| lock, tt | 0.07 mV | 2.9 ns | -7.1 / -7.8 ns | 1.03 mV | 1 | 0.5 LSB |
+| step, tt | 0.09 mV | 3.4 ns | -6.8 / -7.6 ns | 0.72 mV | 1 | 0.5 LSB |
+| step, ss | -0.01 mV | 4.7 ns | 14.0 / 4.6 ns | 1.11 mV | 1 | 0 LSB |
+| step, ff | 0.09 mV | 4.8 ns | -14.5 / -17.0 ns | 1.17 mV | 1 | 0.5 LSB |
+| wake, tt | 0.09 mV | 4.3 ns | -5.2 / -6.8 ns | 1.95 mV | 1 | 0 LSB |
+| wake, ss | -0.10 mV | 4.6 ns | 15.1 / 9.8 ns | 0.99 mV | 1 | 0.5 LSB |
+| wake, ff | 0.07 mV | 2.4 ns | -14.3 / -11.8 ns | 0.88 mV | 1 | 0 LSB |
 
 The window skew is the offset of the two window centres from half a period apart. Edge times
-in these runs carry up to about 7 ns of solver noise (half-step record below). The reset step
-of VTRI is an upper bound: the divider resets at the count edges, where the triangle turns, and the
-measure's straight-line fit counts the turn. After wake the triangle mean is within 0.21 to 0.34 mV
-of VREFM one cycle after the hold, and the code moves 1 (tt), 4 (ss) and 2 LSB (ff). From the mid
-code the lock bench overshoots to code 47 and settles within 4 LSB of 88 after about 37 cycles.
-DR is more than 18 ns after both window centres at ss in the step bench, and after the NMOS one
-in the wake bench.
+in these runs carry up to about 7 ns of solver noise (half-step record below). DR's matched delay
+is an RC ramp, which moves about 31 ns against the windows from ss to ff, and the trim centres that
+spread in the 18 ns budget. The reset step of VTRI is an upper bound: the divider resets at the
+count edges, where the triangle turns, and the measure's straight-line fit counts the turn. After
+wake the triangle mean is within 0.14 to 0.39 mV of VREFM one cycle after the hold, and the code moves 2 (tt), 3 (ss) and 1 LSB (ff). From the mid
+code the lock bench settles at code 90.
 
 The hold-to-closure figure of the whole-circuit benches is not resolved at their 10 ns step; the
 sampler bench's 3.4 to 4.6 ns (below) is the figure that holds.
@@ -127,32 +135,63 @@ sampler bench's 3.4 to 4.6 ns (below) is the figure that holds.
 ### Records
 
 These runs stay outside CI and are recorded here; "records" is
-`signoff sim records/records.toml BENCH --corner C`. The half-step and fine-lock runs were made before
-the whole-circuit decks shared one harness (`benches/lib/whole.spice`): the same circuit with its
-elements in another order.
+`signoff sim records/records.toml BENCH --corner C`. The runs marked "drawn core" simulate the
+extracted slice core with the final design; the others were made on the schematic before the core
+was drawn (the sampler, DAC and settled-start runs do not contain the core, or carry it as a load).
+The half-step and fine-lock runs were made before the whole-circuit decks shared one harness
+(`benches/lib/whole.spice`): the same circuit with its elements in another order.
 
 | Run | Command | Result |
 |---|---|---|
+| step with mismatch, drawn core | `make stepmismatch`, 5 samples at tt | phase 89.82 to 90.07 deg, relock 142 to 173 us, DR -15.6 to -8.3 ns from the window centres, one window per switch per cycle; the triangle mean sits -28.6 to +28.5 mV from VREFM (pending) |
+| clock stop, drawn core | `make records`, tt | power-down forced 24.4 us after the clock stops, code kept (91); back within 2.5 deg 136.05 us after EN |
+| cold start, charge, drawn core | `make records`, coldcharge, ss | rails ramped together in 10 us from 0 V, VMID from 0 V: T, SWN and SWP stay between -1.2 mV and 0.70 V, the drive is held (DR below 11 uV), the charger starts 50 us in and VMID reaches 0.44 V of 2.25 V after 2 ms (time constant 9 ms); -0.64 V before the shifter keepers (review K3) |
+| cold start, lock, drawn core | `make records`, coldlock, tt | reset released 20 us in, a 4-cycle charge with VMID at VGATE/2, drive released at 82 us; from the reset code 128 and the tank at rest it locks at code 91 and stays within 2.5 deg from 286 us after the reset (89.87 deg at the end); T, SWN and SWP between 1.16 V and VGATE + 0.06 V |
+| outside the range, drawn core | `make records`, outrange, tt | 120 kHz for 200 us: code rests at 93, phase 73.2 deg (pending); 132 kHz: code 0; nodes between 0.82 V and VGATE - 0.83 V throughout; back at 125 kHz relocked in 64 us, 89.67 deg, code 90 |
+| retention | `records/retention.toml`, droop at ff and tt, wake_droop at ff | droop at ff, 85 C: triangle charge 0.57, servo filter 1.5, integral 0.01 mV a ms (triangle 1.5 mV a ms with the clock held low); wake from the state of a 1, 10 or 30 ms power-down 50.02 to 50.04 us |
+| crossed corners | `records/crossed.toml`, 8 corners | every block bench works and meets its rows (review K10) |
+| DAC with mismatch | `make dacmismatch`, 10 samples at tt, drawn core as the load | both taps monotonic in every sample; INL at most 0.37 (P) and 0.43 LSB (N), DNL at most 0.12 LSB; offset g 38.1 to 38.7 LSB |
 | sampler, 10 ns step | records, sampler, tt ss ff | decision flips at -0.62 to -0.80 mV of switch-node reading; hold 3.4 to 4.6 ns before conduction; 1 mV decided in 15.8 to 20.5 ns; a 4 ns window neither opens OPEN nor strobes; own reference ripple 8.9 to 10.2 mV |
 | sampler, 10 ps step | records, sampler_fine, tt ss ff | flips at -0.67 to -0.84 mV; lead within 0.01 ns and decision times within 0.35 ns of the 10 ns run; at ff one of 29 NMOS windows is a measurement miss (doc/failures.rst) |
 | sampler offset | `make mismatch`, 30 samples at tt | input-referred sigma 0.397 mV, 1.36 mV at the switch nodes, 0.038 deg |
 | half step | `make halfstep`, 40 us of the lock deck at tt | window, strobe and DR edges move up to 7.5 ns between 10 and 5 ns (aim 2 ns): missed; the same step with the deck's elements reordered moves them up to 6.8 ns |
 | fine lock | records, lockfine, tt (5 ns, reltol 1e-4, 250 us) | 90.86 deg against 90.87 deg at 10 ns; the same code for 29 cycles |
-| clock stop | `make records`, tt | power-down forced 24.4 us after the clock stops, code kept; back within 2.5 deg 136 us after EN |
 | DAC | records, dac, tt ss ff | LSB 0.49 to 0.59 mV, INL at most 0.106 LSB, DNL at most 0.112 LSB, monotonic; 1.3 to 2.0 us full-scale settling |
 | slice trip points | records, slice_trip, ss | every level from 0.1 to 0.7 V trips within 0.049 mV, 17.7 to 18.8 ns |
 | settled start | `make start` (records, settle, tt ss ff) | the states of `benches/lib/start.spice`; servo hold drift below 0.03 mV |
 
+Crossed corners (`records/crossed.toml`, one run of each block bench, schematic; the DAC and
+slice runs at the two first corners, and the DAC only there):
+
+| Corner | Bias start-up | Op-amp / servo margin | Servo start-up | Slice trip, delay | Sampler flip N / P, hold lead | Output stage |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V, gate 4.5 and 5.5 V | 0.31 us | 79.9 / 49.9 deg | 223 us | 0.020 mV, 15.6 to 16.1 ns | -0.80 / -0.82 mV, 3.4 ns | gates reach both rails |
+| ff, 85 C, 1.62 V, gate 4.5 and 5.5 V | 1.93 us | 65.7 / 52.0 deg | 149 us | 0.050 mV, 16.6 to 17.9 ns | -0.73 / -0.82 mV, 3.7 ns | drive delay 44.8 ns |
+| ss, low passives, -40 C, 1.62 V | 0.30 us | 70.7 / 51.3 deg | 173 us | 0.139 mV, 13.6 to 16.5 ns | -0.32 / -0.61 mV, 2.85 ns | drive delay 47.3 ns |
+| ff, high passives, 85 C, 1.98 V | 0.25 us | 73.1 / 51.2 deg | 236 us | 0.011 mV, 18.9 to 19.3 ns | -0.82 / -0.96 mV, 4.6 ns | drive delay 69.1 ns |
+| sf, 25 C, 1.8 V | 0.35 us | 72.6 / 51.8 deg | 181 us | 0.063 mV, 15.9 to 17.3 ns | -0.65 / -0.60 mV, 3.6 ns | drive delay 48.3 ns |
+| fs, 25 C, 1.8 V | 3.83 us | 70.2 / 51.2 deg | 173 us | 0.092 mV, 16.3 to 18.4 ns | -0.69 / -0.56 mV, 3.7 ns | drive delay 58.9 ns |
+
+Every block works at every crossing. The bias start-up at ss, 1.98 V and ff with high passives is
+from the bench with gear integration (review K5); the slice figures are from its schematic, before
+the core was drawn. The drive delay moves 15.7 ns later at ff with high passives than at tt, while
+the gate path moves less than 1 ns, so DR there is estimated at about 10 ns after the window centres
+(no whole-circuit run was made at the crossings). Power-down current stays below 13 nA in every
+block bench, and the VMID divider draws 0.60 to 0.98 uA.
+
+Power-down keeps its state for at least 30 ms: the droop over 30 ms at ff, 85 C (the leakiest
+corner) leaves a wake of 50.04 us. Longer power-downs are not characterised; if you need them,
+lock again after wake (allow the relock time of the step row).
+
 ### Run time
 
-Each whole-circuit run took 1300 to 1440 s on one thread in the CI run (lock 1378 s for its
-360 us, step 1304 to 1440 s, wake 1300 to 1406 s), against the 600 s aim: missed, and listed on
-`signoff/pending`. The levers taken so far are the segmented DAC (3980 of the circuit's equations
-down to 480), no drain and source resistance on small devices, kit inv_1 cells for the DAC
-selects and a settled start; the review of the first landing measured the 10 ns step at 1.2 to
-1.4 times the cost of 100 ns. CI (`.ci/run` in a clean clone with an empty HOME, 8 cores) took
-1540 s (26 minutes) in its last run. Its runs add up to 10874 s of CPU time, so on 2 cores CI
-takes about 91 minutes.
+Each whole-circuit run took 2207 to 2388 s on one thread in the last CI run (`.ci/run` in a clean
+clone with an empty HOME, 8 cores), which shared the machine with four record runs; in the CI run
+before the core was drawn, with the machine to itself, they took 1300 to 1440 s. Both miss the
+600 s aim, which stays on `signoff/pending`. The last CI run took 2911 s (49 minutes) and its runs
+add up to 18967 s of CPU time; the one before took 1540 s and 10874 s, about 91 minutes on 2 cores.
+The whole-circuit runs are 84% of that time, so with the machine to itself CI takes about
+12000 s of CPU time, about 100 minutes on 2 cores.
 
 ## Slice core layout
 
