@@ -136,8 +136,10 @@ sampler bench's 3.4 to 4.6 ns (below) is the figure that holds.
 
 These runs stay outside CI and are recorded here; "records" is
 `signoff sim records/records.toml BENCH --corner C`. The runs marked "drawn core" simulate the
-extracted slice core with the final design; the others were made on the schematic before the core
-was drawn (the sampler, DAC and settled-start runs do not contain the core, or carry it as a load).
+extracted slice core; the step-mismatch, clock-stop and out-of-range runs among them were made
+before the level shifters' power-up keepers (review K3), which set only the power-up state and move
+DR by up to 1.5 ns. The others were made on the schematic before the core was drawn (the sampler,
+DAC and settled-start runs do not contain the core, or carry it as a load).
 The half-step and fine-lock runs were made before the whole-circuit decks shared one harness
 (`benches/lib/whole.spice`): the same circuit with its elements in another order.
 
