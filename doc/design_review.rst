@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R8). A second
 reading of the plan found four more cases (C1 to C4). Each finding is listed with its failing case,
 its severity, the fix or the reason for none, the test or run that covers it, and its result now.
-Every figure names the run that made it and is from the schematic, with the slice core from its extracted layout once it was drawn (K1 onwards, and the rows updated with them): "signoff run" is
+Every figure names the run that made it and is from the schematic, with the slice core from its
+extracted layout once it was drawn (K1 onwards, and the rows updated with them): "signoff run" is
 ``signoff run signoff/tapcoiltune.toml`` at tt, ss and ff, and "CI run" is that run in the last
 clean-clone CI.
 
