@@ -187,13 +187,14 @@ lock again after wake (allow the relock time of the step row).
 
 ### Run time
 
-Each whole-circuit run took 2207 to 2388 s on one thread in the last CI run (`.ci/run` in a clean
-clone with an empty HOME, 8 cores), which shared the machine with four record runs; in the CI run
-before the core was drawn, with the machine to itself, they took 1300 to 1440 s. Both miss the
-600 s aim, which stays on `signoff/pending`. The last CI run took 2911 s (49 minutes) and its runs
-add up to 18967 s of CPU time; the one before took 1540 s and 10874 s, about 91 minutes on 2 cores.
-The whole-circuit runs are 84% of that time, so with the machine to itself CI takes about
-12000 s of CPU time, about 100 minutes on 2 cores.
+In the last CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores, the machine to
+itself) each whole-circuit run took 1877 to 2077 s on one thread, against the 600 s aim: missed,
+and listed on `signoff/pending`. Before the slice core was drawn they took 1300 to 1440 s; the
+extracted core is simulated finger by finger (128 transistors and 28 resistor pieces in place of
+62 and 10) with 303 wiring capacitors. CI took 2482 s (41 minutes, against the 30-minute aim), and
+its runs add up to 15907 s of CPU time, about 133 minutes on 2 cores, over the 120 minutes that a
+2-core machine allows. The earlier run that shared the machine with record runs gave the same
+figures in 2911 s.
 
 ## Slice core layout
 
