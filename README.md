@@ -220,14 +220,14 @@ and their selectors stay in the DAC, where their errors are DAC steps that the l
 `signoff/slicecore.toml` signs the core off as a drawn block (DRC in KLayout and Magic, LVS in
 netgen, extraction) with two rows on the core alone from `benches/core_trip.sp`:
 
-| Row | Limit | Result (extracted) |
+| Row | Limit | Result (extracted, CI run of `signoff run signoff/slicecore.toml`) |
 |---|---|---|
 | core_trip | -1 to 1 mV | 0.078 (tt), 0.159 (ss), 0.146 mV (ff) |
 | core_delay | at most 45 ns | 34.7 (tt), 33.7 (ss), 38.2 ns (ff) |
 
 Its planted fault draws one load half 36 um long in place of 63 um
 (`tests/faults/slicecore_short_load.patch`); the trip bench reads 11.5 to 14.6 mV at the three
-corners, and LVS flags the merged length too.
+corners (same CI run), and LVS flags the merged length too.
 
 ## Requirements
 
