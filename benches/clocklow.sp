@@ -2,8 +2,8 @@ tapcoiltune clock stopped low for 6 periods while enabled, then running again
 
 .param stop_high=0
 * last falling edge before the stop
-.param tlast='1.75/freq'
-.param tafter=300u
+.param tlast='0.75/freq'
+.param tafter=400u
 
 .include lib/clockloss_body.spice
 

@@ -5,7 +5,7 @@ tapcoiltune clock stop while enabled, then enable low, clock restart and wake
 .param tdown='tclkstop+40u'
 .param tclkrun='tclkstop+60.25u'
 .param twake='tclkrun+2/freq'
-.param tstop='twake+200u'
+.param tstop='twake+410u'
 .param code0=lock_code_125
 .param start_khz=125
 
@@ -34,7 +34,7 @@ ven en 0 pwl(0 {vdd} {tdown} {vdd} {tdown+2n} 0 {twake} 0 {twake+2n} {vdd})
 .control
 set num_threads=1
 save v(dr) v(vc) v(code) v(xdut.loss) v(xdut.run) v(xdut.xcore.vtri)
-tran 10n 330.25u
+tran 10n 540.25u
 wrdata tank.txt v(dr) v(vc)
 * print the run time, then leave before batch mode evaluates the measures a second time
 rusage all

@@ -60,7 +60,7 @@ clean-clone CI.
      - minor
      - A clock-loss one-shot of about three periods forces power-down asynchronously.
      - ``make records`` (clock stop), sequencer test in ``make check``
-     - The sequencer test passes the clock-loss cases. In the clock-stop run at tt (``make records``, extracted core) the clock stops for 60 us while enabled: the one-shot forces power-down 24.4 us after the last edge with the code kept (91 before and after), and the phase is back within 2.5 deg 136.05 us after EN, inside the wake row's 250 us (89.28 deg at the end).
+     - The sequencer test passes the clock-loss cases. In the clock-stop run at tt (``make records``, extracted core) the clock stops for 60 us while enabled: the one-shot forces power-down 24.4 us after the last edge with the code kept (90 before and after), and the phase is back within 2.5 deg 304.05 us after EN, which now settles the servo first (K15; 89.79 deg at the end).
    * - R8
      - Whole-circuit runs of 12 to 24 minutes each may not let CI close.
      - costs the CI aim
@@ -286,3 +286,9 @@ segmented DAC by a reviewer who had no part in it (S1, S2). "records" names
      - A delay cell on DONE after the clock tree (``flow/post_cts.tcl``).
      - flow bench
      - See the flow section of the README.
+   * - K15
+     - CLK stopped 6 periods, EN high: drive released with the servo wound up; SWP reached VGATE + 0.756 V at ss.
+     - blocks node rows
+     - Wake after a loss settles the servo first.
+     - clocklow, clockhigh benches
+     - Met, tt ss ff.

@@ -167,3 +167,6 @@ Each entry gives what failed, its cause and the fix.
    * - Below the tuning range (120 kHz) the whole circuit began to climb about 65 us later than the model, and in its first run read a rest at code 93.
      - One N decision was taken from the hold pulse that follows the release at the window's opening: OPENN and that pulse came on the same 10 ns step, so the window counted as seen before the pulse, and the real decision at its close was ignored. The gear's run started again. In the circuit the two are about 5 ns apart. The first run was made before the shifter keepers.
      - Not mended: it acts only where a 10 ns step cannot order the two edges (1 of 80 decisions), and the present circuit climbs. The record runs 40 cycles at 120 kHz, in which the code saturates at 255 after 233 us.
+   * - After CLK stopped low for 6 periods with EN high, SWP reached VGATE + 0.756 V at ss (clocklow bench), and the phase came back within 2.5 deg only 187 us after CLK returned.
+     - The triangle and its servo kept integrating the stopped clock until the clock-loss one-shot forced power-down 26.4 us later, so the triangle ran to its rail and the servo wound up. Power-down kept that state, and the wake released the drive three cycles after CLK returned: the servo unwound with the windows running, and the triangle mean overshot to 241 mV below VREFM. The clock-stop record had lowered EN during the stop and measured no node.
+     - The sequencer marks the triangle and servo state stale as their inputs connect, and clears the mark only at a power-down from EN out of HOLD or ACTIVE. A wake with the mark set connects the inputs three cycles after the bias, as before, and holds the drive and the count for 32 more cycles while the servo settles (252 us at 127 kHz, against the servo's 248 us cold start at the worst corner). At ss the triangle mean is within 1 mV of VREFM when the drive is released.

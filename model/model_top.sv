@@ -86,10 +86,12 @@ module model_top (
     force logic_core.sequencer.state      = logic_core.sequencer.ACTIVE;
     force logic_core.sequencer.cycles     = 14'd0;
     force logic_core.sequencer.first_done = 1'b1;
+    force logic_core.sequencer.stale      = 1'b1;
     #0.001;
     release logic_core.sequencer.state;
     release logic_core.sequencer.cycles;
     release logic_core.sequencer.first_done;
+    release logic_core.sequencer.stale;
   end
 
   // Report the corner once

@@ -5,6 +5,7 @@
 module ttune_sequencer #(
   parameter int START_CYCLES  = 3,
   parameter int CHARGE_CYCLES = 8192,
+  parameter int SETTLE_CYCLES = 32,
   parameter int HOLD_CYCLES   = 8
 ) (
   input  logic clk,
@@ -19,11 +20,12 @@ module ttune_sequencer #(
   output logic gear_clear
 );
 
-  typedef enum logic [2:0] {OFF, START, CHARGE, HOLD, ACTIVE} state_t;
+  typedef enum logic [2:0] {OFF, START, CHARGE, SETTLE, HOLD, ACTIVE} state_t;
 
   state_t      state;
   logic [13:0] cycles;
   logic        first_done;
+  logic        stale;
 
   // Clock loss forces power-down at once, because no edge will come to do it
   logic clear_n;
@@ -47,11 +49,14 @@ module ttune_sequencer #(
           else if (!first_done) begin
             state  <= CHARGE;
             cycles <= 14'(CHARGE_CYCLES - 1);
+          end else if (stale) begin
+            state  <= SETTLE;
+            cycles <= 14'(SETTLE_CYCLES - 1);
           end else begin
             state  <= HOLD;
             cycles <= 14'(HOLD_CYCLES - 1);
           end
-        CHARGE:
+        CHARGE, SETTLE:
           if (cycles != 0) cycles <= cycles - 14'd1;
           else begin
             state  <= HOLD;
@@ -70,8 +75,20 @@ module ttune_sequencer #(
     if (!rst_n) first_done <= 1'b0;
     else if (clear_n && en && state == CHARGE && cycles == 0) first_done <= 1'b1;
 
+  // Mark the triangle and servo state stale as their inputs connect, and clear the mark only at a
+  // power-down from EN out of a settled state. A clock loss comes after the triangle and servo
+  // have integrated the stopped clock for three periods, so the wake after it settles them with
+  // the drive held.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) stale <= 1'b0;
+    else if (clear_n) begin
+      if (!en) begin
+        if (state == HOLD || state == ACTIVE) stale <= 1'b0;
+      end else if (state == START && cycles == 0) stale <= 1'b1;
+    end
+
   assign bias_en    = state != OFF;
-  assign int_en     = state == CHARGE || state == HOLD || state == ACTIVE;
+  assign int_en     = state == CHARGE || state == SETTLE || state == HOLD || state == ACTIVE;
   assign run        = state == HOLD || state == ACTIVE;
   assign charge     = state == CHARGE;
   assign count_en   = state == ACTIVE;

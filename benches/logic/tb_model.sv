@@ -208,12 +208,13 @@ module tb_model;
           $sformatf("%0d LSB, 16 counts of 1/8 LSB", moved));
   endtask
 
-  // Sequence after a wake: BIAS_EN_N falls at edge 0, INT_EN_N and RUN_N fall together at
-  // edge 3, and the count is held for the 8 cycles after that
-  task automatic check_wake(input string cause, input int code_kept, input real wake_from);
+  // Sequence after a wake: BIAS_EN_N falls at edge 0 and INT_EN_N at edge 3. RUN_N falls with
+  // INT_EN_N, or settle cycles later after a clock loss, and the count is held for the 8 cycles
+  // after that. The phase allowance grows by the settling time.
+  task automatic check_wake(input string cause, input int code_kept, input real wake_from, input int settle);
     int edges, code_held;
     bit held;
-    real wake;
+    real wake, allowance;
     string detail;
 
     @(posedge CLK);
@@ -222,13 +223,21 @@ module tb_model;
           BIAS_EN_N == 1'b0 && INT_EN_N == 1'b1 && RUN_N == 1'b1,
           $sformatf("BIAS_EN_N %b INT_EN_N %b RUN_N %b", BIAS_EN_N, INT_EN_N, RUN_N));
     edges = 0;
-    while (RUN_N == 1'b1 && edges < 10) begin
+    while (INT_EN_N == 1'b1 && edges < 10) begin
       @(posedge CLK);
       #1;
       edges++;
     end
-    check($sformatf("%s: inputs and drive released 3 cycles after the bias", cause),
-          edges == 3 && INT_EN_N == 1'b0,
+    check($sformatf("%s: inputs connected 3 cycles after the bias", cause), edges == 3,
+          $sformatf("%0d cycles, tolerance 0", edges));
+    edges = 0;
+    while (RUN_N == 1'b1 && edges < settle + 10) begin
+      @(posedge CLK);
+      #1;
+      edges++;
+    end
+    check($sformatf("%s: drive released %0d cycles after the inputs", cause, settle),
+          edges == settle && RUN_N == 1'b0 && INT_EN_N == 1'b0,
           $sformatf("%0d cycles, tolerance 0", edges));
     held = 1'b1;
     code_held = CODE;
@@ -241,11 +250,13 @@ module tb_model;
           $sformatf("%0d before, %0d after", code_kept, code_held));
     check($sformatf("%s: count held for 8 cycles after the release", cause), held,
           $sformatf("code %0d at the end", CODE));
-    run_for(300);
+    allowance = 250e-6 + settle / freq_hz;
+    run_for(allowance * 1e6 + 50.0);
     wake = settle_time(wake_from);
     if (wake >= 0.0) detail = $sformatf("%.1f us after the wake began", wake * 1e6);
-    else detail = $sformatf("not settled for 8 cycles in %.0f us", 300.0);
-    check($sformatf("%s: phase within 2.5 deg within 250 us", cause), wake >= 0.0 && wake <= 250e-6, detail);
+    else detail = $sformatf("not settled for 8 cycles in %.0f us", allowance * 1e6 + 50.0);
+    check($sformatf("%s: phase within 2.5 deg within %.0f us", cause, allowance * 1e6),
+          wake >= 0.0 && wake <= allowance, detail);
   endtask
 
   // Power-down by EN, then wake
@@ -275,7 +286,7 @@ module tb_model;
     #1000;
     EN = 1'b1;
     wake_from = $realtime * 1e-9;
-    check_wake("EN", code_kept, wake_from);
+    check_wake("EN", code_kept, wake_from, 0);
   endtask
 
   // Clock loss: CLK held low for 60 us with EN high
@@ -302,7 +313,7 @@ module tb_model;
     #(60e3 - (loss_at - stopped_at));
     clock_stopped = 1'b0;
     wake_from = $realtime * 1e-9;
-    check_wake("clock return", code_kept, wake_from);
+    check_wake("clock return", code_kept, wake_from, model.logic_core.sequencer.SETTLE_CYCLES);
   endtask
 
   initial begin

@@ -57,6 +57,7 @@ module ttune_logic_preload (
     force logic_core.sequencer.state          = logic_core.sequencer.ACTIVE;
     force logic_core.sequencer.cycles         = 14'd0;
     force logic_core.sequencer.first_done     = 1'b1;
+    force logic_core.sequencer.stale          = 1'b1;
     force logic_core.capture_rst_n            = 1'b1;
     force logic_core.capture_n.arm_toggle     = 1'b0;
     force logic_core.capture_n.arm_ack        = 1'b0;
@@ -90,6 +91,7 @@ module ttune_logic_preload (
     release logic_core.sequencer.state;
     release logic_core.sequencer.cycles;
     release logic_core.sequencer.first_done;
+    release logic_core.sequencer.stale;
     release logic_core.capture_n.arm_toggle;
     release logic_core.capture_n.arm_ack;
     release logic_core.capture_n.capture_toggle;

@@ -8,14 +8,27 @@ module tb_sequencer;
   logic bias_en, int_en, run, charge, count_en, gear_clear;
   int passed = 0, failed = 0;
   bit clock_on = 1'b1;
+  int settle_edges;
 
-  ttune_sequencer #(.CHARGE_CYCLES(64)) dut (.*);
+  localparam int SETTLE = 32;
+
+  ttune_sequencer #(.CHARGE_CYCLES(64), .SETTLE_CYCLES(SETTLE)) dut (.*);
 
   always #4000 if (clock_on) clk = ~clk;
 
   task automatic cycles(int n);
     repeat (n) @(posedge clk);
     #1;
+  endtask
+
+  // Rising edges from now until the drive is released, at most limit
+  task automatic edges_to_run(output int edges, input int limit);
+    edges = 0;
+    while (!run && edges < limit) begin
+      @(posedge clk);
+      #1;
+      edges++;
+    end
   endtask
 
   task automatic check(string name, logic condition);
@@ -69,6 +82,41 @@ module tb_sequencer;
     check("second wake skips the charge", run && !charge && !count_en);
     cycles(8);
     check("second wake counts after 8 cycles", count_en);
+
+    // Clock loss while running: the next wake settles the servo with the drive held
+    cycles(12);
+    clock_lost = 1'b1;
+    #100;
+    clock_lost = 1'b0;
+    check("clock loss while running powers down", !bias_en && !int_en && !run);
+    cycles(1);
+    check("wake after a clock loss starts with the inputs open", bias_en && !int_en && !run);
+    cycles(3);
+    check("then settles with the inputs connected and the drive held", int_en && !run && !charge && !count_en);
+    edges_to_run(settle_edges, SETTLE + 4);
+    check($sformatf("drive released %0d cycles later (%0d)", SETTLE, settle_edges), settle_edges == SETTLE);
+    cycles(8);
+    check("count runs 8 cycles after the release", count_en);
+
+    // A power-down from EN keeps the settled state
+    en = 1'b0;
+    cycles(2);
+    en = 1'b1;
+    cycles(4);
+    check("wake from EN after it skips the settling", run && !count_en);
+
+    // EN falling while settling leaves the state stale
+    clock_lost = 1'b1;
+    #100;
+    clock_lost = 1'b0;
+    cycles(10);
+    check("settling after a second loss", int_en && !run);
+    en = 1'b0;
+    cycles(2);
+    en = 1'b1;
+    cycles(4);
+    edges_to_run(settle_edges, SETTLE + 4);
+    check("EN low while settling: the next wake settles again", settle_edges == SETTLE);
 
     // Reset clears the first-wake flag
     rst_n = 1'b0;

@@ -167,21 +167,22 @@ sampler bench's 3.4 to 4.6 ns (below) is the figure that holds.
 
 These runs stay outside CI and are recorded here; "records" is
 `signoff sim records/records.toml BENCH --corner C`. The runs marked "drawn core" simulate the
-extracted slice core; the step-mismatch, clock-stop and out-of-range runs among them were made
+extracted slice core; the step-mismatch and out-of-range runs among them were made
 before the level shifters' power-up keepers (review K3), which set only the power-up state and move
 DR by up to 1.5 ns. The others were made on the schematic before the core was drawn (the sampler,
 DAC and settled-start runs do not contain the core, or carry it as a load).
 The half-step and fine-lock runs were made before the whole-circuit decks shared one harness
 (`benches/lib/whole.spice`): the same circuit with its elements in another order. Every
-whole-circuit record predates the window captures' reset flop (review K11), which acts only while
-RST_N is low, and the step-mismatch run used the step bench at its former length (46 cycles after
-the step).
+whole-circuit record but the clock stop predates the window captures' reset flop (review K11) and
+the servo's settling after a clock loss (review K15). Neither acts in those runs: the first acts
+only while RST_N is low, the second only after a clock loss. The step-mismatch run used the step
+bench at its former length (46 cycles after the step).
 
 | Run | Command | Result |
 |---|---|---|
 | model sweep | `make modelsweep` (model, block figures of tt) | see "Model and logic benches"; every GAIN locks at 89.5 to 90.2 deg with no limit cycle, relock 181 us at GAIN 6 |
 | step with mismatch, drawn core | `make stepmismatch`, 5 samples at tt | phase 89.82 to 90.07 deg, relock 142 to 173 us, DR -15.6 to -8.3 ns from the window centres, one window per switch per cycle; the triangle mean sits -28.6 to +28.5 mV from VREFM (pending: the servo amplifier's offset, review K8) |
-| clock stop, drawn core | `make records`, tt | power-down forced 24.4 us after the clock stops, code kept (91); back within 2.5 deg 136.05 us after EN |
+| clock stop, drawn core | `make records`, tt | CLK held low for 60 us with EN lowered during the stop: power-down forced 24.4 us after the clock stops, code kept (90); the wake from EN settles the servo for 32 cycles with the drive held, and the phase is back within 2.5 deg 304.05 us after EN (89.79 deg at the end) |
 | cold start, charge, drawn core | `make records`, coldcharge, ss | rails ramped together in 10 us from 0 V, VMID from 0 V: T, SWN and SWP stay between -1.2 mV and 0.70 V, the drive is held (DR below 11 uV), the charger starts 50 us in and VMID reaches 0.44 V of 2.25 V after 2 ms (time constant 9 ms); -0.64 V before the shifter keepers (review K3) |
 | cold start, lock, drawn core | `make records`, coldlock, tt | reset released 20 us in, a 4-cycle charge with VMID at VGATE/2, drive released at 82 us; from the reset code 128 and the tank at rest it locks at code 91 and stays within 2.5 deg from 286 us after the reset (89.87 deg at the end); T, SWN and SWP between 1.16 V and VGATE + 0.06 V |
 | outside the range, drawn core | `make records`, outrange, tt | 120 kHz for 40 cycles: the code climbs from 90 and saturates at 255 after 233 us, where the phase rests at 80.2 deg because the tank cannot tune lower (it starts to climb about 140 us after the step, review K7); 132 kHz: code 0; nodes between 0.83 V and VGATE - 0.83 V throughout; back at 125 kHz relocked in 64 us, 89.94 deg, code 90. An earlier 24-cycle run, before the shifter keepers, read a rest at 93 |
