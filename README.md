@@ -92,15 +92,16 @@ for users.
 | bias_startup | at most 20 us | 0.26 to 0.37 us | bias, tt ss ff | schematic | met |
 | servo_startup | at most 500 us | 157 to 248 us | servo, tt ss ff | schematic | met |
 | model_code | at most 2 LSB | 0 (tt), 0 (ss), 0.44 (ff) LSB | model | model against schematic, extracted core | met |
-| logic_bench | 0 failures | 0 of 29 checks | logic | model around the RTL | met |
+| logic_bench | 0 failures | 0 of 31 checks | logic | model around the RTL | met |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL | met |
 | flow_violations | 0 | 0 | flow | routed layout of the logic | met |
-| setup_slack_slow, hold_slack_slow | at least 0 ns | 0.241, 0.867 ns | flow | routed layout of the logic | met |
-| setup_slack_fast, hold_slack_fast | at least 0 ns | 0.250, 0.278 ns | flow | routed layout of the logic | met |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 0.244, 0.847 ns | flow | routed layout of the logic | met |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | 0.252, 0.295 ns | flow | routed layout of the logic | met |
 
 The project adds these rows at every corner (own rows, same run): timing over the last 8 cycles
-of the step bench, and the DAC's taps at both ends of the code range (`benches/model/taps.sp`),
-which set the codes that the model counts in.
+of the step bench, the DAC's taps at both ends of the code range (`benches/model/taps.sp`), which
+set the codes that the model counts in, and the nodes through a clock stop with EN high (the
+clocklow and clockhigh benches, below).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -111,6 +112,8 @@ which set the codes that the model counts in.
 | windows per cycle, each switch | exactly 1 | 1 at every corner | met |
 | dac_lsb_p, dac_lsb_n | 0.97 to 1.03 of VDDA/3326 | 0.995 to 1.003 | met |
 | dac_vrefm | 0.195 to 0.205 of VDDA | 0.2001 to 0.2005 | met |
+| clocklow_node_low, clocklow_node_high | at least -0.3 V, at most VGATE + 0.3 V | 0.90 V, VGATE + 0.09 V (ss) | met |
+| clockhigh_node_low, clockhigh_node_high | at least -0.3 V, at most VGATE + 0.3 V | -0.10 V (ss), VGATE - 0.90 V (ss) | met |
 
 The planted faults are each caught in the same run: the DAC string's bottom end drawn 35.06 um
 long in place of 53.06 (`tests/faults/dac_bottom_length.patch`) puts VREFM at 0.169 to 0.170 of
@@ -134,6 +137,17 @@ operating point with the triangle, op-amp and servo states of `benches/lib/start
 tank rung up; the step and wake benches preload the code locked at their corner. The benches set
 GAIN to 6 (x8), the ceiling for this tank. The wake bench powers down for 64 us; the retention
 records below cover power-downs of up to 30 ms.
+
+The clocklow and clockhigh benches run the whole circuit at 123 kHz from a settled start with the
+code near the corner's lock (124 at ss) and hold CLK low after a falling edge, or high after a
+rising edge, for 6 periods while EN stays high. The clock-loss one-shot powers the IP down 21.0 to
+26.5 us after the stop with the code kept. When CLK returns, the wake connects the triangle and
+servo inputs three cycles after the bias and holds the drive for 32 more cycles while the servo
+recovers from the stopped clock (doc/failures.rst). The phase is back within 2.5 deg 317.1 us
+(CLK held low) and 321.2 us (held high) after CLK returns at every corner, and the record runs
+400 us after the return, so a wake later than about 335 us fails. The nodes' extremes come during
+the stop, before the one-shot trips: SWN rises to VGATE + 0.09 V with CLK held low and SWP falls to
+-0.10 V with CLK held high, both at ss.
 
 Timing over the last 8 cycles of each whole-circuit bench (`tools/timing.tcl`, same run):
 
@@ -316,7 +330,7 @@ relock starts further away than the circuit's.
 
 The command bench `logic` (`benches/logic/logicbench.tcl`, about 20 s) runs two Icarus benches.
 Around the model, `tb_model.sv` checks a plant with twice the envelope lag, a code saturated at
-both ends, a window that never opens, LOAD, power-down and wake, and clock loss (29 checks,
+both ends, a window that never opens, LOAD, power-down and wake, and clock loss (31 checks,
 benches/logic/README.md). `tb_reset.sv` runs `ttune_logic` alone with RST_N low from time zero and
 counts the output bits that are unknown after the reset and after the first wake. The window
 capture cases of `tests/logic/tb_logic.sv` and the sequencer cases run in `make check`.
@@ -326,7 +340,7 @@ capture cases of `tests/logic/tb_logic.sv` and the sequencer cases run in `make 
 `flow/flow.tcl` takes `ttune_logic` with its integrator and sequencer through the stock
 OpenROAD-flow-scripts on sky130hd (sky130_fd_sc_hd), as the command bench `flow` of
 `signoff/tapcoiltune.toml`. It synthesises with the slang front end, places at 30% utilisation
-(1061 cells with 265 taps, 7168 um2 of cells in a 148.9 x 148.9 um die), repairs timing at two slow
+(1080 cells with 265 taps, 7231 um2 of cells in a 150.1 x 150.1 um die), repairs timing at two slow
 (ss, 1.60 V, 100 C and -40 C) and two fast corners (ff, 1.95 V, -40 C and 100 C; the kit ships no
 1.62 or 1.98 V library), routes, and extracts with OpenRCX. OpenSTA then times the routed netlist
 with that SPEF one corner at a time, with propagated clocks and a 5% derate (0.95 early, 1.05
@@ -334,13 +348,13 @@ late), and the bench prints the worse corner of each group. The flow's own `make
 installed and is left out, as is a KLayout DRC of its GDS: the violations figure is the router's
 own count.
 
-| Row | Limit | Result (flow bench, run before the CI run) |
+| Row | Limit | Result (flow bench, CI run) |
 |---|---|---|
 | flow_violations | 0 | 0 |
-| setup_slack_slow | at least 0 ns | 0.241 ns (ss, -40 C) |
-| hold_slack_slow | at least 0 ns | 0.867 ns |
-| setup_slack_fast | at least 0 ns | 0.250 ns (ff, -40 C) |
-| hold_slack_fast | at least 0 ns | 0.278 ns |
+| setup_slack_slow | at least 0 ns | 0.244 ns (ss, -40 C) |
+| hold_slack_slow | at least 0 ns | 0.847 ns (ss, -40 C) |
+| setup_slack_fast | at least 0 ns | 0.252 ns (ff, -40 C) |
+| hold_slack_fast | at least 0 ns | 0.295 ns (ff, -40 C) |
 
 `flow/constraint.sdc` clocks the logic by CLK at 127 kHz (7874 ns), whose two edges are also the
 count edges of the captures, and by the analog events that clock the captures: WINN, WINP, OPENN,
