@@ -101,8 +101,11 @@ To save power, lower EN. The IP powers down at the next CLK rising edge with the
 switches closed and the bias, string and op-amp off, and it keeps its code and the servo's state.
 Keep CLK running for two cycles after EN falls. When you raise EN again, the analog blocks start,
 three CLK cycles later the drive and switches are released, and the count waits 8 cycles while the
-tank rings up. If CLK stops for about three periods, the IP powers down by itself and wakes the
-same way when CLK returns.
+tank rings up. If CLK stops for about three periods, the IP powers down by itself and keeps its
+code. It wakes more slowly when CLK returns, because the servo must first recover from the stopped
+clock. The drive stays held for 32 more cycles while the servo settles, and the phase is back
+within 2.5 deg 321.2 us after CLK returns at the worst corner, ss (clockhigh bench, schematic with
+the extracted slice core).
 
 If you know the code for a frequency, load it with LOAD and CODE_IN; the gear starts again from
 its floor. CODE is valid at every CLK rising edge.
@@ -188,6 +191,18 @@ the block figures of tt.
      - at most 250 us
      - schematic
      - wake bench
+   * - Wake after a 6-period clock stop, CLK back to within 2.5 deg
+     - CLK held low / high, tt ss ff
+     - 317.1 / 321.2 us
+     - reported
+     - schematic
+     - clocklow, clockhigh benches
+   * - T, SWN and SWP through a clock stop, lowest / highest less VGATE
+     - worst corner (ss)
+     - -0.10 / 0.09 V
+     - at least -0.3 / at most 0.3 V
+     - schematic
+     - clocklow, clockhigh benches
    * - Slice comparator offset, sigma
      - tt, 30 samples, N / P
      - 1.26 / 1.32 mV
@@ -249,7 +264,7 @@ the block figures of tt.
      - model
      - make modelsweep
    * - Logic bench, failed checks
-     - 29 checks
+     - 31 checks
      - 0
      - 0
      - model around the RTL
@@ -262,7 +277,7 @@ the block figures of tt.
      - logic bench
    * - Logic layout: routing violations, setup and hold slack
      - slow / fast corners, 5% derate
-     - 0; 0.241 and 0.867 / 0.250 and 0.278 ns
+     - 0; 0.244 and 0.847 / 0.252 and 0.295 ns
      - 0; at least 0 ns
      - routed layout
      - flow bench
