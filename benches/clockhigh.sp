@@ -4,6 +4,7 @@ tapcoiltune clock stopped high for 6 periods while enabled, then running again
 * last rising edge before the stop
 .param tlast='1.25/freq'
 .param tafter=400u
+.param tmax=10n
 
 .include lib/clockloss_body.spice
 

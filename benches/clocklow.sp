@@ -4,6 +4,7 @@ tapcoiltune clock stopped low for 6 periods while enabled, then running again
 * last falling edge before the stop
 .param tlast='0.75/freq'
 .param tafter=400u
+.param tmax=10n
 
 .include lib/clockloss_body.spice
 

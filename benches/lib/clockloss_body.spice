@@ -1,6 +1,6 @@
 * Whole circuit at 123 kHz with CLK stopped for 6 periods while EN stays high
 * The deck sets stop_high, 0 to hold CLK low after a falling edge or 1 to hold it high after a
-* rising edge, tlast, that edge, and tafter, the record after CLK returns.
+* rising edge, tlast, that edge, tafter, the record after CLK returns, and tmax, the maximum step.
 
 .param freq=123k
 .param start_khz=123
@@ -11,6 +11,7 @@
 .param treturn='tlast+6/freq'
 .param thold='tlast+0.25/freq'
 .csparam tend='treturn+tafter'
+.csparam tran_step='tmax'
 
 * clock with 2 ns edges through 50 ohm, mid-low at time zero, held from a quarter period after its
 * last edge, where the running clock already sits at the held level
@@ -46,7 +47,7 @@ set num_threads=1
 save v(dr) v(vc) v(t) v(swn) v(swp) v(clk) v(vmid) v(code) v(xdut.loss) v(xdut.run)
 save v(xdut.xcore.vtri) v(xdut.xcore.vrefm) v(xdut.xcore.gaten) v(xdut.xcore.gatep)
 save v(xdut.xcore.xservo.hold) v(xdut.xcore.xservo.filter) v(xdut.int_en)
-tran 10n $&tend
+tran $&tran_step $&tend
 wrdata tank.txt v(dr) v(vc)
 set wr_singlescale
 set wr_vecnames
