@@ -3,7 +3,7 @@ tapcoiltune clock stopped low for 6 periods while enabled, then running again
 .param stop_high=0
 * last falling edge before the stop
 .param tlast='0.75/freq'
-.param tafter=400u
+.param tafter=360u
 .param tmax=10n
 
 .include lib/clockloss_body.spice

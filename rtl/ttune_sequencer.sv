@@ -5,7 +5,7 @@
 module ttune_sequencer #(
   parameter int START_CYCLES  = 3,
   parameter int CHARGE_CYCLES = 8192,
-  parameter int SETTLE_CYCLES = 32,
+  parameter int SETTLE_CYCLES = 30,
   parameter int HOLD_CYCLES   = 8
 ) (
   input  logic clk,
@@ -40,18 +40,19 @@ module ttune_sequencer #(
       cycles <= '0;
     end else begin
       case (state)
-        OFF: begin
-          state  <= START;
-          cycles <= 14'(START_CYCLES - 1);
-        end
+        OFF:
+          if (first_done && stale) begin
+            state  <= SETTLE;
+            cycles <= 14'(SETTLE_CYCLES - 1);
+          end else begin
+            state  <= START;
+            cycles <= 14'(START_CYCLES - 1);
+          end
         START:
           if (cycles != 0) cycles <= cycles - 14'd1;
           else if (!first_done) begin
             state  <= CHARGE;
             cycles <= 14'(CHARGE_CYCLES - 1);
-          end else if (stale) begin
-            state  <= SETTLE;
-            cycles <= 14'(SETTLE_CYCLES - 1);
           end else begin
             state  <= HOLD;
             cycles <= 14'(HOLD_CYCLES - 1);
@@ -77,8 +78,8 @@ module ttune_sequencer #(
 
   // Mark the triangle and servo state stale as their inputs connect, and clear the mark only at a
   // power-down from EN out of a settled state. A clock loss comes after the triangle and servo
-  // have integrated the stopped clock for three periods, so the wake after it settles them with
-  // the drive held.
+  // have integrated the stopped clock for three periods, so the wake after it connects their
+  // inputs at once and settles them with the drive held.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) stale <= 1'b0;
     else if (clear_n) begin

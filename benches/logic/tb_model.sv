@@ -208,10 +208,11 @@ module tb_model;
           $sformatf("%0d LSB, 16 counts of 1/8 LSB", moved));
   endtask
 
-  // Sequence after a wake: BIAS_EN_N falls at edge 0 and INT_EN_N at edge 3. RUN_N falls with
-  // INT_EN_N, or settle cycles later after a clock loss, and the count is held for the 8 cycles
-  // after that. The phase allowance grows by the settling time.
-  task automatic check_wake(input string cause, input int code_kept, input real wake_from, input int settle);
+  // Sequence after a wake: BIAS_EN_N falls at edge 0 and INT_EN_N start cycles later. RUN_N
+  // falls with INT_EN_N, or settle cycles later after a clock loss, and the count is held for the
+  // 8 cycles after that. The phase allowance grows by the settling time.
+  task automatic check_wake(input string cause, input int code_kept, input real wake_from,
+                            input int start, input int settle);
     int edges, code_held;
     bit held;
     real wake, allowance;
@@ -219,8 +220,9 @@ module tb_model;
 
     @(posedge CLK);
     #1;
-    check($sformatf("%s: bias on, inputs open and drive held at the first edge", cause),
-          BIAS_EN_N == 1'b0 && INT_EN_N == 1'b1 && RUN_N == 1'b1,
+    check($sformatf("%s: bias on, inputs %s and drive held at the first edge", cause,
+                    start > 0 ? "open" : "connected"),
+          BIAS_EN_N == 1'b0 && INT_EN_N == (start > 0) && RUN_N == 1'b1,
           $sformatf("BIAS_EN_N %b INT_EN_N %b RUN_N %b", BIAS_EN_N, INT_EN_N, RUN_N));
     edges = 0;
     while (INT_EN_N == 1'b1 && edges < 10) begin
@@ -228,7 +230,7 @@ module tb_model;
       #1;
       edges++;
     end
-    check($sformatf("%s: inputs connected 3 cycles after the bias", cause), edges == 3,
+    check($sformatf("%s: inputs connected %0d cycles after the bias", cause, start), edges == start,
           $sformatf("%0d cycles, tolerance 0", edges));
     edges = 0;
     while (RUN_N == 1'b1 && edges < settle + 10) begin
@@ -286,7 +288,7 @@ module tb_model;
     #1000;
     EN = 1'b1;
     wake_from = $realtime * 1e-9;
-    check_wake("EN", code_kept, wake_from, 0);
+    check_wake("EN", code_kept, wake_from, 3, 0);
   endtask
 
   // Clock loss: CLK held low for 60 us with EN high
@@ -313,7 +315,7 @@ module tb_model;
     #(60e3 - (loss_at - stopped_at));
     clock_stopped = 1'b0;
     wake_from = $realtime * 1e-9;
-    check_wake("clock return", code_kept, wake_from, model.logic_core.sequencer.SETTLE_CYCLES);
+    check_wake("clock return", code_kept, wake_from, 0, model.logic_core.sequencer.SETTLE_CYCLES);
   endtask
 
   initial begin

@@ -10,7 +10,7 @@ module tb_sequencer;
   bit clock_on = 1'b1;
   int settle_edges;
 
-  localparam int SETTLE = 32;
+  localparam int SETTLE = 30;
 
   ttune_sequencer #(.CHARGE_CYCLES(64), .SETTLE_CYCLES(SETTLE)) dut (.*);
 
@@ -90,9 +90,8 @@ module tb_sequencer;
     clock_lost = 1'b0;
     check("clock loss while running powers down", !bias_en && !int_en && !run);
     cycles(1);
-    check("wake after a clock loss starts with the inputs open", bias_en && !int_en && !run);
-    cycles(3);
-    check("then settles with the inputs connected and the drive held", int_en && !run && !charge && !count_en);
+    check("wake after a clock loss connects the inputs at once with the drive held",
+          bias_en && int_en && !run && !charge && !count_en);
     edges_to_run(settle_edges, SETTLE + 4);
     check($sformatf("drive released %0d cycles later (%0d)", SETTLE, settle_edges), settle_edges == SETTLE);
     cycles(8);
@@ -114,9 +113,9 @@ module tb_sequencer;
     en = 1'b0;
     cycles(2);
     en = 1'b1;
-    cycles(4);
+    cycles(1);
     edges_to_run(settle_edges, SETTLE + 4);
-    check("EN low while settling: the next wake settles again", settle_edges == SETTLE);
+    check("EN low while settling: the next wake settles again", int_en && settle_edges == SETTLE);
 
     // Reset clears the first-wake flag
     rst_n = 1'b0;

@@ -26,7 +26,7 @@ Every case starts at time zero from the model's settled start, with the code loa
 | `no_window` | triangle of 40 mV (`+tri_amplitude=0.04`), from 128 at GAIN 2 | code never rises while no window opens; the first window opens within 2 LSB of the code whose VTUNEP trip point equals the triangle's peak |
 | `load` | 127 kHz from 128 at GAIN 6, LOAD of 200 after 100 us | code 200 at the LOAD edge (tolerance 0); gear back to 0 from above it; at most 2 LSB of movement in the next 8 cycles (16 counts of 1/8 LSB) |
 | `power_down` | locked at 125 kHz, EN low for 100 us | outputs unchanged until the next rising edge; BIAS_EN_N, INT_EN_N and RUN_N high at it; no DR edge while down; at wake BIAS_EN_N low at the first edge, INT_EN_N and RUN_N low 3 cycles later (tolerance 0); code kept; code held for the 8 cycles after the release; phase within 2.5 deg within 250 us |
-| `clock_loss` | locked at 125 kHz, CLK held low for 60 us | LOSS at `clock_loss_time` after the last edge (+/- 0.5 us); BIAS_EN_N, INT_EN_N and RUN_N high at LOSS and LOSS ended; then the wake checks of `power_down` from the clock's return, with RUN_N low the sequencer's 32 settling cycles after INT_EN_N (tolerance 0) and the phase allowed those cycles more |
+| `clock_loss` | locked at 125 kHz, CLK held low for 60 us | LOSS at `clock_loss_time` after the last edge (+/- 0.5 us); BIAS_EN_N, INT_EN_N and RUN_N high at LOSS and LOSS ended; then the wake checks of `power_down` from the clock's return, with INT_EN_N low at the first edge and RUN_N low the sequencer's 30 settling cycles later (tolerance 0), and the phase allowed those cycles more |
 
 ## Reset test
 
